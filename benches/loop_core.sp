@@ -1,0 +1,48 @@
+* loop_core: loop gain of the core loop, broken at VC one level up (inigap_brk's VCO/VCI),
+* by Middlebrook's double injection: a voltage run gives Tv = -v(VCO)/v(VCI), a current run
+* Ti = i(to VCO)/i(to VCI); T = (Tv Ti - 1)/(Tv + Ti + 2). Load {cload} of cap_cmim on VREF.
+* Prints pm_deg, ugf_khz, dc_gain_db and vref_v; refuses them off the working state.
+.include spice/inigap.spice
+.param cload=10p
+.param wcl={sqrt(cload/4/1.5e-3)}
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+VCLK clk 0 0
+XDUT vdd 0 en clk vref vref vco vci ready inigap_brk
+Vinj vci vco dc 0 ac 1
+Iinj 0 vci dc 0 ac 0
+XL1 vref 0 cap_cmim w={wcl} l={wcl}
+XL2 vref 0 cap_cmim w={wcl} l={wcl}
+XL3 vref 0 cap_cmim w={wcl} l={wcl}
+XL4 vref 0 cap_cmim w={wcl} l={wcl}
+.nodeset v(xdut.x1.pre_done)={vdd} v(xdut.x1.ready_i)={vdd}
+.control
+op
+let vref0 = v(vref)
+let vbg = v(xdut.x1.vbg)
+let vos = v(xdut.x1.vb) - v(xdut.x1.va)
+let ok = (vbg > 0.5) & (vbg < 0.7) & (abs(vos) < 5m) & (v(xdut.x1.pre) < v(vdd)/2) & (v(ready) > v(vdd)/2)
+ac dec 40 10 100meg
+let tv = -v(vco)/v(vci)
+alter Vinj acmag=0
+alter Iinj acmag=1
+ac dec 40 10 100meg
+let ti = i(Vinj)/(1 - i(Vinj))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tdb=0
+meas ac phu find tph when tdb=0
+meas ac dcg find tdb at=10
+let pm = 180 + phu - 360*floor((180 + phu)/360)
+let ugfk = ugf/1000
+if ok
+  echo "vref_v = $&vref0"
+  echo "dc_gain_db = $&dcg"
+  echo "ugf_khz = $&ugfk"
+  echo "pm_deg = $&pm"
+else
+  echo "loop_core: not in its working state: figures refused"
+end
+.endc
+.end

@@ -1,0 +1,46 @@
+* rewake: a second wake-up after a short sleep (second review case 1). EN high at 1 us, low at
+* 13 us (the macro awake, PRE_DONE and READY_I set) for {tsleep}, high again; bench clock
+* running throughout; 10 pF cap_cmim load. Figures of the second wake-up, from its EN rise:
+*   t_settle_us, t_ready_us, ready_margin_us (READY must wait for the settled output again)
+* Final = mean VREF over the last 1 us. Refused when that is out of 0.5..0.7 V or READY is low.
+.include spice/inigap.spice
+.param cload=10p
+.param wcl={sqrt(cload/4/1.5e-3)}
+.param tsleep=1u
+.param t1={13u+tsleep}
+.param tend={13u+tsleep+16u}
+.csparam t1={t1}
+.csparam tend={tend}
+.csparam vddv={vdd}
+VDD vdd 0 {vdd}
+VEN en 0 PWL(0 0 1u 0 1.001u {vdd} 13u {vdd} 13.001u 0 {t1} 0 {t1+1n} {vdd})
+VCLK clk 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n)
+XDUT vdd 0 en clk vref ready inigap
+XL1 vref 0 cap_cmim w={wcl} l={wcl}
+XL2 vref 0 cap_cmim w={wcl} l={wcl}
+XL3 vref 0 cap_cmim w={wcl} l={wcl}
+XL4 vref 0 cap_cmim w={wcl} l={wcl}
+.options method=gear reltol=1e-4
+.control
+save vref ready
+tran 5n $&tend
+let half = vddv/2
+let tf0 = tend - 1u
+meas tran vfin avg v(vref) from=$&tf0 to=$&tend
+meas tran rdyend find v(ready) at=$&tend
+let err = abs(v(vref) - vfin)
+meas tran tlast when err=1m cross=last
+meas tran tready when v(ready)=$&half rise=1 from=$&t1
+let t_settle = (tlast - t1)*1e6
+let t_ready = (tready - t1)*1e6
+let margin = t_ready - t_settle
+echo "vref_v = $&vfin"
+if (vfin > 0.5) & (vfin < 0.7) & (rdyend > half)
+  echo "t_settle_us = $&t_settle"
+  echo "t_ready_us = $&t_ready"
+  echo "ready_margin_us = $&margin"
+else
+  echo "rewake: final VREF $&vfin V or READY $&rdyend V off the working state: figures refused"
+end
+.endc
+.end

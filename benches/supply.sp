@@ -1,0 +1,43 @@
+* supply: supply current from one transient, bench clock (4 MHz, VDD swing) running throughout.
+* EN low to 1 us (power-down), high to 16 us (wake-up, READY), low again to 28 us.
+*   idd_on_ua  mean VDD current over 13..15 us, READY high (refused if READY is low there or
+*              VREF is out of 0.5..0.7 V)
+*   idd_pd_na  mean VDD current over 24..28 us (16 clock cycles), after the pull-downs settle,
+*              the sequencer's domain off and its clock gated (DR-7)
+.include spice/inigap.spice
+.param cload=10p
+.param wcl={sqrt(cload/4/1.5e-3)}
+.csparam vddv={vdd}
+VDD vdd 0 {vdd}
+VEN en 0 PWL(0 0 1u 0 1.001u {vdd} 16u {vdd} 16.001u 0)
+VCLK clk 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n)
+XDUT vdd 0 en clk vref ready inigap
+XL1 vref 0 cap_cmim w={wcl} l={wcl}
+XL2 vref 0 cap_cmim w={wcl} l={wcl}
+XL3 vref 0 cap_cmim w={wcl} l={wcl}
+XL4 vref 0 cap_cmim w={wcl} l={wcl}
+.options method=gear reltol=1e-4
+.control
+save vref ready vdd#branch
+tran 2n 28u
+let half = vddv/2
+meas tran ion avg vdd#branch from=13u to=15u
+meas tran ipd avg vdd#branch from=24u to=28u
+meas tran rdy find v(ready) at=14u
+meas tran vr find v(vref) at=14u
+meas tran rdyoff find v(ready) at=24u
+let idd_on = -ion*1e6
+let idd_pd = -ipd*1e9
+echo "vref_v = $&vr"
+if (rdy > half) & (vr > 0.5) & (vr < 0.7)
+  echo "idd_on_ua = $&idd_on"
+else
+  echo "supply: READY $&rdy V, VREF $&vr V at 14 us: idd_on_ua refused"
+end
+if rdyoff < half
+  echo "idd_pd_na = $&idd_pd"
+else
+  echo "supply: READY still high while EN is low: idd_pd_na refused"
+end
+.endc
+.end

@@ -1,0 +1,54 @@
+* wake: wake-up from power-down. EN low for 1 us (nodes discharged, bench clock running), then
+* EN high; 10 pF cap_cmim next-stage load on VREF. Final = mean VREF over the last 1 us.
+*   t_settle_us    EN rise to the last exit of VREF from final +- 1 mV
+*   t_ready_us     EN rise to READY (VDD/2)
+*   ready_margin_us  t_ready - t_settle (READY never precedes the settled output)
+*   vout_peak_v    highest VREF during the wake-up (DR-9: the output PMOS comes up off)
+* vos (V) shifts the threshold of the OTA's INP device: the +-3 sigma offset runs of the
+* design review (start-up must not let go into the false state). Figures are refused when
+* the final VREF is out of 0.5..0.7 V or READY is not high at the end.
+.include spice/inigap.spice
+.param cload=10p
+.param wcl={sqrt(cload/4/1.5e-3)}
+.param vos=0
+.csparam vos={vos}
+.param t0=1u
+.csparam t0={t0}
+.csparam vddv={vdd}
+VDD vdd 0 {vdd}
+VEN en 0 PWL(0 0 {t0} 0 {t0+1n} {vdd})
+* bench clock: 4 MHz at VDD swing
+VCLK clk 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n)
+XDUT vdd 0 en clk vref ready inigap
+XL1 vref 0 cap_cmim w={wcl} l={wcl}
+XL2 vref 0 cap_cmim w={wcl} l={wcl}
+XL3 vref 0 cap_cmim w={wcl} l={wcl}
+XL4 vref 0 cap_cmim w={wcl} l={wcl}
+.options method=gear reltol=1e-4
+.control
+if vos ne 0
+  alter @n.xdut.x1.xota.xm1.nsg13_lv_pmos[delvto] = $&vos
+end
+save vref ready
+tran 2n 20u
+let half = vddv/2
+meas tran vfin avg v(vref) from=19u to=20u
+let err = abs(v(vref) - vfin)
+meas tran tlast when err=1m cross=last
+meas tran tready when v(ready)=$&half rise=1
+meas tran vpk max v(vref) from=1u to=20u
+meas tran rdyend find v(ready) at=20u
+let t_settle = (tlast - t0)*1e6
+let t_ready = (tready - t0)*1e6
+let margin = t_ready - t_settle
+echo "vref_v = $&vfin"
+if (vfin > 0.5) & (vfin < 0.7) & (rdyend > vddv/2)
+  echo "t_settle_us = $&t_settle"
+  echo "t_ready_us = $&t_ready"
+  echo "ready_margin_us = $&margin"
+  echo "vout_peak_v = $&vpk"
+else
+  echo "wake: final VREF $&vfin V or READY $&rdyend V off the working state: figures refused"
+end
+.endc
+.end

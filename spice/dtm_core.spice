@@ -1,0 +1,59 @@
+* dtm_core: DTMOST current-mode (Banba) core with its mirror and bias branch.
+* Ports: VDDA VSS VC VA VB QB VBG IBP IBN VG
+*   VC  : gate of the NMOS driver, from the error OTA (the core loop is broken here by loop_core)
+*   VA, VB, QB, VBG : nodes of res_array (VA = Q1, QB = Q2's sources, VBG = 0.6 V output)
+*   IBP : gate of the OTA's PMOS tail (a PMOS diode here, 0.25 uA)
+*   IBN : 0.25 uA sourced into the buffer's NMOS bias diode
+*   VG  : the mirror gate, taken out for the start-up's precharge current source
+* The OTA holds VA = VB; the driver pulls the diode-connected PMOS reference so VG sits one VSG
+* below VDDA at every supply (DR-1). Three matched cascoded outputs feed A, B and VBG.
+* Branch current I = VA/R2 + UT ln(8)/R1, about 1.25 uA at 27 C typical.
+.subckt dtm_core VDDA VSS VC VA VB QB VBG IBP IBN VG
+
+* --- driver and reference ---
+* driver: W/L 1/2 puts VC near 0.4 V at 1.25 uA, inside the 5T OTA's output range
+XMDRV VG VC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
+* reference diode: the same 2u/10u unit as the mirror outputs (1:1), 20 um^2 for
+* sigma(VT) 0.5 mV; W/L 0.2 keeps it near moderate inversion (gm/I ~ 10) so VT mismatch
+* reaches the current weakly, at a VSG of about 0.55 V
+XMREF VG VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
+
+* --- three matched cascoded mirror outputs, each its own instance ---
+XMA  na VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
+XMB  nb VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
+XMG  ng VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
+* cascodes: W/L 2/1, low current density so each needs little VSD; they hold the mirror
+* VSD equal on all three outputs, which sets the supply rejection of VBG (DR-3)
+XCA  VA  VCAS na VDDA sg13_lv_pmos w=2u l=1u ng=1 m=1
+XCB  VB  VCAS nb VDDA sg13_lv_pmos w=2u l=1u ng=1 m=1
+XCG  VBG VCAS ng VDDA sg13_lv_pmos w=2u l=1u ng=1 m=1
+
+* --- DTMOSTs: sg13_lv_pmos, gate = well = drain = VSS, the source is the diode's anode ---
+* unit W/L 4/4: long L keeps VA near 0.36 V at 27 C and above 0.2 V at ff 125 C (the
+* dtmost bench), so the pair stays PTAT hot; 16 um^2 gives sigma(VT) 0.55 mV
+* Q1: one unit at VA
+XQ1  VSS VSS VA VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
+* Q2: eight units at QB, each its own instance (3x3 common centroid with Q1 in the middle)
+XQ2_1 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
+XQ2_2 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
+XQ2_3 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
+XQ2_4 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
+XQ2_5 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
+XQ2_6 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
+XQ2_7 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
+XQ2_8 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
+
+* --- bias branch (DR-2): 0.25 uA each, all from the core's own current ---
+* W/L 1/25 of the unit gives I/5 = 0.25 uA; bias currents need no matching
+XMBS nbias VG VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
+XMNB nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
+* OTA tail reference: NMOS sinks 0.25 uA from a PMOS diode at IBP (the OTA tail is 6x it)
+XMNP IBP nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
+XMPB IBP IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=1
+* cascode bias: a PMOS diode at 20x the cascodes' current density puts VCAS about
+* 0.15 V below what the cascodes need, which is the mirror outputs' VSD
+XMNC VCAS nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
+XMPC VCAS VCAS VDDA VDDA sg13_lv_pmos w=0.4u l=20u ng=1 m=1
+* buffer bias: 0.25 uA sourced into IBN (the buffer's NMOS diode sits near 0.4 V)
+XMIBN IBN VG VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
+.ends dtm_core

@@ -1,0 +1,24 @@
+* inigap: top of the duty-cycled 0.600 V reference. Not a signoff cell: the benches include it,
+* and signoff supplies the leaf blocks (dtm_core res_array err_ota startup vref_buf pwr_hdr
+* wake_seq). Macro pins: VDD VSS EN CLK VREF READY.
+*
+* inigap_brk is the macro with both loops open at ports, so that a bench can break either one
+* level up: the core loop at VC (VCO = err_ota output, VCI = NMOS driver gate and start-up kick),
+* the buffer loop at INN (VOUT = buffer output, INN = its inverting input). inigap joins them.
+.subckt inigap_brk VDD VSS EN CLK VOUT INN VCO VCI READY
+* always-on: EN buffer, headers A/B/D, pull-downs, clock gate, supply-good detector, clamps
+XPWR VDD VSS EN CLK VDDA VDDB VDDD ENB PARKB CLKG RST_N PRE_DONE PRE READY_I READY VOUT pwr_hdr
+* core on VDDA
+XCORE VDDA VSS VCI VA VB QB VBG IBP IBN VG dtm_core
+XRES VA VB QB VBG VSS res_array
+XOTA VDDA VSS VA VB VCO IBP err_ota
+XSU VDDA VSS VBG VCI VG PRE BOOST ENB startup
+* buffer on VDDB, unity gain (INN joined to VOUT by inigap)
+XBUF VDDB VSS VBG INN VOUT IBN BOOST PARKB vref_buf
+* wake-up sequencer on VDDD (Yosys netlist of sg13g2 cells, spice/wake_seq.spice)
+XSEQ CLKG RST_N PRE_DONE READY_I VDDD VSS wake_seq
+.ends inigap_brk
+
+.subckt inigap VDD VSS EN CLK VREF READY
+X1 VDD VSS EN CLK VREF VREF VC VC READY inigap_brk
+.ends inigap
