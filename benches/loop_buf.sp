@@ -11,21 +11,26 @@
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VCLK clk 0 0
-XDUT vdd 0 en clk vref inn vc vc ready inigap_brk
+XDUT vdd 0 en clk vref inn vc vc ready clkg rst_n pre_done ready_i vddd inigap_brk
 Vinj inn vref dc 0 ac 1
 Iinj 0 inn dc 0 ac 0
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
 XL4 vref 0 cap_cmim w={wcl} l={wcl}
-.nodeset v(xdut.x1.pre_done)={vdd*(1-boost)} v(xdut.x1.ready_i)={vdd*(1-boost)}
+* the sequencer's outputs as it holds them: both high when settled (idle), both low during
+* the precharge (boost=1: PRE high, the buffer boosted), driven at VDD
+VPD pre_done 0 {vdd*(1-boost)}
+VRI ready_i 0 {vdd*(1-boost)}
 .control
 op
 let vref0 = v(vref)
-let vbg = v(xdut.x1.vbg)
-let vos = v(xdut.x1.vb) - v(xdut.x1.va)
+let vbg = v(xdut.vbg)
+let vos = v(xdut.vb) - v(xdut.va)
 let pre_want = boost
-let ok = (vbg > 0.5) & (vbg < 0.7) & (abs(vos) < 5m) & ((v(xdut.x1.pre) > v(vdd)/2) = pre_want)
+let ok = (vbg gt 0.5) & (vbg lt 0.7) & (abs(vos) lt 5m) & ((v(xdut.pre) gt v(vdd)/2) eq pre_want)
+set ok_op = $&ok
+set vref_op = $&vref0
 ac dec 40 10 100meg
 let tv = -v(vref)/v(inn)
 alter Vinj acmag=0
@@ -40,8 +45,8 @@ meas ac phu find tph when tdb=0
 meas ac dcg find tdb at=10
 let pm = 180 + phu - 360*floor((180 + phu)/360)
 let ugfk = ugf/1000
-if ok
-  echo "vref_v = $&vref0"
+if $ok_op
+  echo "vref_v = $vref_op"
   echo "dc_gain_db = $&dcg"
   echo "ugf_khz = $&ugfk"
   echo "pm_deg = $&pm"

@@ -8,35 +8,36 @@
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VCLK clk 0 0
-XDUT vdd 0 en clk vref ready inigap
+XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd inigap_brk
 * next-stage load: 10 pF of cap_cmim, four plates (a plate is 7 to 75 um a side)
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
 XL4 vref 0 cap_cmim w={wcl} l={wcl}
-* the sequencer is bistable with no clock: start it in its settled state (both counts done)
-.nodeset v(xdut.x1.pre_done)={vdd} v(xdut.x1.ready_i)={vdd}
+* the settled sequencer's outputs (PRE_DONE and READY_I high), driven at VDD
+VPD pre_done 0 {vdd}
+VRI ready_i 0 {vdd}
 .control
 op
 let vref = v(vref)
-let vbg = v(xdut.x1.vbg)
-let va = v(xdut.x1.va)
-let vos_mv = (v(xdut.x1.vb) - v(xdut.x1.va))*1000
-let vdda = v(xdut.x1.vdda)
-let vddb = v(xdut.x1.vddb)
+let vbg = v(xdut.vbg)
+let va = v(xdut.va)
+let vos_mv = (v(xdut.vb) - v(xdut.va))*1000
+let vdda = v(xdut.vdda)
+let vddb = v(xdut.vddb)
 let idd_ua = -i(VDD)*1e6
 * headroom margins (architecture, budgets: headroom): each device VSD or VDS less 0.1 V (4 UT
 * hot, weak-inversion saturation); the VBG stack (mirror + cascode) less 0.25 V
-let m_ota_tail_v = vdda - v(xdut.x1.xota.ntail) - 0.1
-let m_mirror_a_v = vdda - v(xdut.x1.xcore.na) - 0.1
-let m_mirror_g_v = vdda - v(xdut.x1.xcore.ng) - 0.1
-let m_casc_a_v = v(xdut.x1.xcore.na) - va - 0.1
-let m_casc_g_v = v(xdut.x1.xcore.ng) - vbg - 0.1
+let m_ota_tail_v = vdda - v(xdut.xota.ntail) - 0.1
+let m_mirror_a_v = vdda - v(xdut.xcore.na) - 0.1
+let m_mirror_g_v = vdda - v(xdut.xcore.ng) - 0.1
+let m_casc_a_v = v(xdut.xcore.na) - va - 0.1
+let m_casc_g_v = v(xdut.xcore.ng) - vbg - 0.1
 let m_stack_g_v = vdda - vbg - 0.25
-let m_driver_v = v(xdut.x1.vg) - 0.1
-let m_ota_out_lo_v = v(xdut.x1.vc) - v(xdut.x1.xota.nd2) - 0.1
-let m_ota_out_hi_v = v(xdut.x1.xota.ntail) - v(xdut.x1.vc) - 0.1
-let m_buf_tail_v = v(xdut.x1.xbuf.tl) - 0.1
+let m_driver_v = v(xdut.vg) - 0.1
+let m_ota_out_lo_v = v(vc) - v(xdut.xota.nd2) - 0.1
+let m_ota_out_hi_v = v(xdut.xota.ntail) - v(vc) - 0.1
+let m_buf_tail_v = v(xdut.xbuf.tl) - 0.1
 let hdr_a_drop_mv = (v(vdd) - vdda)*1000
 let hdr_b_drop_mv = (v(vdd) - vddb)*1000
 echo "vbg_v = $&vbg"
@@ -55,9 +56,9 @@ echo "m_ota_out_hi_v = $&m_ota_out_hi_v"
 echo "m_buf_tail_v = $&m_buf_tail_v"
 echo "hdr_a_drop_mv = $&hdr_a_drop_mv"
 echo "hdr_b_drop_mv = $&hdr_b_drop_mv"
-let pre = v(xdut.x1.pre)
+let pre = v(xdut.pre)
 let rdy = v(ready)
-let ok = (vbg > 0.5) & (vbg < 0.7) & (abs(vos_mv) < 5) & (pre < v(vdd)/2) & (rdy > v(vdd)/2)
+let ok = (vbg gt 0.5) & (vbg lt 0.7) & (abs(vos_mv) lt 5) & (pre lt v(vdd)/2) & (rdy gt v(vdd)/2)
 if ok
   echo "vref_v = $&vref"
 else

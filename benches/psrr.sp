@@ -7,25 +7,29 @@
 VDD vdd 0 dc {vdd} ac 1
 VEN en 0 {vdd}
 VCLK clk 0 0
-XDUT vdd 0 en clk vref ready inigap
+XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd inigap_brk
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
 XL4 vref 0 cap_cmim w={wcl} l={wcl}
-.nodeset v(xdut.x1.pre_done)={vdd} v(xdut.x1.ready_i)={vdd}
+* the settled sequencer's outputs (PRE_DONE and READY_I high), driven at VDD
+VPD pre_done 0 {vdd}
+VRI ready_i 0 {vdd}
 .control
 op
 let vref0 = v(vref)
-let vbg = v(xdut.x1.vbg)
-let vos = v(xdut.x1.vb) - v(xdut.x1.va)
-let ok = (vbg > 0.5) & (vbg < 0.7) & (abs(vos) < 5m) & (v(xdut.x1.pre) < v(vdd)/2) & (v(ready) > v(vdd)/2)
+let vbg = v(xdut.vbg)
+let vos = v(xdut.vb) - v(xdut.va)
+let ok = (vbg gt 0.5) & (vbg lt 0.7) & (abs(vos) lt 5m) & (v(xdut.pre) lt v(vdd)/2) & (v(ready) gt v(vdd)/2)
+set ok_op = $&ok
+set vref_op = $&vref0
 ac dec 10 10 10meg
 let g = -db(v(vref))
 meas ac psrr1k find g at=1k
 meas ac psrr100k find g at=100k
 echo "psrr_100k_db = $&psrr100k"
-if ok
-  echo "vref_v = $&vref0"
+if $ok_op
+  echo "vref_v = $vref_op"
   echo "psrr_db = $&psrr1k"
 else
   echo "psrr: not in its working state: vref_v and psrr_db refused"

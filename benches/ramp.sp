@@ -43,7 +43,7 @@ let t_settle = tlast*1e6
 echo "t_settle_us = $&t_settle"
 echo "t_ready_us = $&t_ready"
 echo "ready_margin_us = $&margin"
-if margin >= 0
+if margin ge 0
   echo "vref_v = $&vfin"
 else
   echo "ramp: READY $&margin us before VREF settled: vref_v refused"

@@ -35,7 +35,7 @@ let t_settle = (tlast - t1)*1e6
 let t_ready = (tready - t1)*1e6
 let margin = t_ready - t_settle
 echo "vref_v = $&vfin"
-if (vfin > 0.5) & (vfin < 0.7) & (rdyend > half)
+if (vfin gt 0.5) & (vfin lt 0.7) & (rdyend gt half)
   echo "t_settle_us = $&t_settle"
   echo "t_ready_us = $&t_ready"
   echo "ready_margin_us = $&margin"

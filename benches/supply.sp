@@ -29,12 +29,12 @@ meas tran rdyoff find v(ready) at=24u
 let idd_on = -ion*1e6
 let idd_pd = -ipd*1e9
 echo "vref_v = $&vr"
-if (rdy > half) & (vr > 0.5) & (vr < 0.7)
+if (rdy gt half) & (vr gt 0.5) & (vr lt 0.7)
   echo "idd_on_ua = $&idd_on"
 else
   echo "supply: READY $&rdy V, VREF $&vr V at 14 us: idd_on_ua refused"
 end
-if rdyoff < half
+if rdyoff lt half
   echo "idd_pd_na = $&idd_pd"
 else
   echo "supply: READY still high while EN is low: idd_pd_na refused"

@@ -5,23 +5,25 @@
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VCLK clk 0 0
-XDUT vdd 0 en clk vref ready inigap
-* the next stage's load does not change a DC sweep; the sequencer starts settled (no clock)
-.nodeset v(xdut.x1.pre_done)={vdd} v(xdut.x1.ready_i)={vdd}
+XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd inigap_brk
+* the next stage's load does not change a DC sweep
+* the settled sequencer's outputs (PRE_DONE and READY_I high), driven at VDD
+VPD pre_done 0 {vdd}
+VRI ready_i 0 {vdd}
 .control
 dc temp -40 125 5
 let vref = v(vref)
-let vbg = v(xdut.x1.vbg)
-let vos = v(xdut.x1.vb) - v(xdut.x1.va)
-let bad = (vbg < 0.5) | (vbg > 0.7) | (abs(vos) > 5m) | (v(xdut.x1.pre) > v(vdd)/2) | (v(ready) < v(vdd)/2)
-let nbad = sum(bad)
+let vbg = v(xdut.vbg)
+let vos = v(xdut.vb) - v(xdut.va)
+let bad = (vbg lt 0.5) | (vbg gt 0.7) | (abs(vos) gt 5m) | (v(xdut.pre) gt v(vdd)/2) | (v(ready) lt v(vdd)/2)
+let nbad = mean(bad)*length(bad)
 let vmax = maximum(vref)
 let vmin = minimum(vref)
 meas dc v27 find v(vref) at=27
 let tc = (vmax - vmin)/(v27*165)*1e6
 let vosmax = maximum(abs(vos))*1000
 echo "vos_max_mv = $&vosmax"
-if nbad = 0
+if nbad eq 0
   echo "vref_v = $&v27"
   echo "tc_ppm = $&tc"
 else

@@ -42,7 +42,7 @@ let t_settle = (tlast - t0)*1e6
 let t_ready = (tready - t0)*1e6
 let margin = t_ready - t_settle
 echo "vref_v = $&vfin"
-if (vfin > 0.5) & (vfin < 0.7) & (rdyend > vddv/2)
+if (vfin gt 0.5) & (vfin lt 0.7) & (rdyend gt vddv/2)
   echo "t_settle_us = $&t_settle"
   echo "t_ready_us = $&t_ready"
   echo "ready_margin_us = $&margin"

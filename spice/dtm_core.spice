@@ -24,9 +24,9 @@ XMB  nb VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
 XMG  ng VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
 * cascodes: W/L 2/1, low current density so each needs little VSD; they hold the mirror
 * VSD equal on all three outputs, which sets the supply rejection of VBG (DR-3)
-XCA  VA  VCAS na VDDA sg13_lv_pmos w=2u l=1u ng=1 m=1
-XCB  VB  VCAS nb VDDA sg13_lv_pmos w=2u l=1u ng=1 m=1
-XCG  VBG VCAS ng VDDA sg13_lv_pmos w=2u l=1u ng=1 m=1
+XCA  VA  VCAS na VDDA sg13_lv_pmos w=4u l=2u ng=1 m=1
+XCB  VB  VCAS nb VDDA sg13_lv_pmos w=4u l=2u ng=1 m=1
+XCG  VBG VCAS ng VDDA sg13_lv_pmos w=4u l=2u ng=1 m=1
 
 * --- DTMOSTs: sg13_lv_pmos, gate = well = drain = VSS, the source is the diode's anode ---
 * unit W/L 4/4: long L keeps VA near 0.36 V at 27 C and above 0.2 V at ff 125 C (the
@@ -53,7 +53,7 @@ XMPB IBP IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=1
 * cascode bias: a PMOS diode at 20x the cascodes' current density puts VCAS about
 * 0.15 V below what the cascodes need, which is the mirror outputs' VSD
 XMNC VCAS nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMPC VCAS VCAS VDDA VDDA sg13_lv_pmos w=0.4u l=20u ng=1 m=1
+XMPC VCAS VCAS VDDA VDDA sg13_lv_pmos w=0.5u l=10u ng=1 m=1
 * buffer bias: 0.25 uA sourced into IBN (the buffer's NMOS diode sits near 0.4 V)
 XMIBN IBN VG VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
 .ends dtm_core

@@ -20,7 +20,7 @@ XM3 nd1 nc1 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
 XM4 nd2 nc1 VSS VSS sg13_lv_nmos w=2u l=10u ng=1 m=1
 * cascode bias: one IBP copy (about 0.25 uA) into a long NMOS diode, VNC about 0.45 V
 XMCP VNC IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=1
-XMCD VNC VNC VSS VSS sg13_lv_nmos w=0.4u l=20u ng=1 m=1
+XMCD VNC VNC VSS VSS sg13_lv_nmos w=0.6u l=20u ng=1 m=1
 * Cc: 8 pF cap_cmim (73 x 73 um) at OUT, the core loop's dominant pole (PM 60 deg or more)
 XCC OUT VSS cap_cmim w=73u l=73u
 .ends err_ota

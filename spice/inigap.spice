@@ -4,8 +4,11 @@
 *
 * inigap_brk is the macro with both loops open at ports, so that a bench can break either one
 * level up: the core loop at VC (VCO = err_ota output, VCI = NMOS driver gate and start-up kick),
-* the buffer loop at INN (VOUT = buffer output, INN = its inverting input). inigap joins them.
-.subckt inigap_brk VDD VSS EN CLK VOUT INN VCO VCI READY
+* the buffer loop at INN (VOUT = buffer output, INN = its inverting input). The sequencer sits
+* outside it, on ports CLKG RST_N PRE_DONE READY_I VDDD: with no clock its flops are bistable, so
+* the .op, .dc and .ac benches drive PRE_DONE and READY_I as the settled sequencer would (both
+* high), while the transient benches run the sequencer's cells. inigap joins it all.
+.subckt inigap_brk VDD VSS EN CLK VOUT INN VCO VCI READY CLKG RST_N PRE_DONE READY_I VDDD
 * always-on: EN buffer, headers A/B/D, pull-downs, clock gate, supply-good detector, clamps
 XPWR VDD VSS EN CLK VDDA VDDB VDDD ENB PARKB CLKG RST_N PRE_DONE PRE READY_I READY VOUT pwr_hdr
 * core on VDDA
@@ -15,10 +18,10 @@ XOTA VDDA VSS VA VB VCO IBP err_ota
 XSU VDDA VSS VBG VCI VG PRE BOOST ENB startup
 * buffer on VDDB, unity gain (INN joined to VOUT by inigap)
 XBUF VDDB VSS VBG INN VOUT IBN BOOST PARKB vref_buf
-* wake-up sequencer on VDDD (Yosys netlist of sg13g2 cells, spice/wake_seq.spice)
-XSEQ CLKG RST_N PRE_DONE READY_I VDDD VSS wake_seq
 .ends inigap_brk
 
 .subckt inigap VDD VSS EN CLK VREF READY
-X1 VDD VSS EN CLK VREF VREF VC VC READY inigap_brk
+X1 VDD VSS EN CLK VREF VREF VC VC READY CLKG RST_N PRE_DONE READY_I VDDD inigap_brk
+* wake-up sequencer on VDDD (Yosys netlist of sg13g2 cells, spice/wake_seq.spice)
+XSEQ CLKG RST_N PRE_DONE READY_I VDDD VSS wake_seq
 .ends inigap
