@@ -15,8 +15,14 @@
 .csparam vddv={vdd}
 .param tend={tramp+20u}
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
-* the clock's swing follows the rising supply
-VCK ck 0 PULSE(0 1 0.1u 1n 1n 124n 250n)
+* bench clock, 4 MHz, 1 ns edges, its swing following the rising supply; the repeated PWL puts
+* time points every 0.25 ns through the 7 ns after each edge (docs/failures.md, F9)
+VCK ck 0 PWL(0n 0 0.1n 0.1 0.25n 0.25 0.5n 0.5 0.75n 0.75 1n 1 1.25n 1 1.5n 1 1.75n 1 2n 1 2.25n 1
++ 2.5n 1 2.75n 1 3n 1 3.25n 1 3.5n 1 3.75n 1 4n 1 4.25n 1 4.5n 1 4.75n 1 5n 1 5.25n 1
++ 5.5n 1 5.75n 1 6n 1 6.25n 1 6.5n 1 6.75n 1 7n 1 125n 1 125.1n 0.9 125.25n 0.75 125.5n 0.5
++ 125.75n 0.25 126n 0 126.25n 0 126.5n 0 126.75n 0 127n 0 127.25n 0 127.5n 0 127.75n 0
++ 128n 0 128.25n 0 128.5n 0 128.75n 0 129n 0 129.25n 0 129.5n 0 129.75n 0 130n 0 130.25n 0
++ 130.5n 0 130.75n 0 131n 0 131.25n 0 131.5n 0 131.75n 0 132n 0 250n 0 r=0 td=0.1u)
 BCLK clk 0 V = v(vdd)*v(ck)
 XDUT vdd 0 vdd clk vref ready inigap
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
@@ -30,7 +36,7 @@ if vos ne 0
 end
 save vref ready vdd
 let tstop = tramp + 20u
-tran 5n $&tstop
+tran 1n $&tstop
 let half = vddv/2
 let tf0 = tstop - 1u
 meas tran vfin avg v(vref) from=$&tf0 to=$&tstop

@@ -1,0 +1,39 @@
+# Inigap: make sim (the macro's wake-up at typical), make check (the whole sign-off).
+# signoff is the project's sign-off tool; only a last line SIGNOFF PASS is signed off.
+CONFIG  := signoff/inigap.toml
+N_PRE   ?= 16
+N_READY ?= 36
+
+.PHONY: sim check seq netlist res plots tools
+
+# the wake-up at tt: t_settle_us, t_ready_us, ready_margin_us, vout_peak_v, vref_v
+sim: tools
+	signoff sim $(CONFIG) wake --corner tt
+
+# every check of the configuration, then the list of what is not met yet
+check: tools
+	signoff lock
+	signoff run $(CONFIG); rc=$$?; \
+	echo "---- signoff/pending (not met yet, each with its reason) ----"; \
+	cat signoff/pending; exit $$rc
+
+# the sequencer's RTL bench alone (Icarus)
+seq:
+	bash scripts/seq_bench.sh
+
+# regenerate the sequencer's standard-cell netlist (spice/wake_seq.spice) from the RTL
+netlist:
+	bash scripts/synth_wake_seq.sh N_PRE=$(N_PRE) N_READY=$(N_READY)
+
+# regenerate the resistor array (spice/res_array.spice)
+res:
+	python3 scripts/gen_res_array.py
+
+# the datasheet's curves (docs/*.png), from fresh simulations at tt
+plots: tools
+	python3 scripts/plots.py
+
+tools:
+	@for t in signoff ngspice iverilog vvp yosys python3; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Set-up)"; exit 1; }; done
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2 (PDK_ROOT=$$PDK_ROOT)"; exit 1; }

@@ -1,0 +1,187 @@
+* pwr_hdr: Inigap power-down headers, always-on enable logic and supply-good detector
+*
+* Ports
+*   VDD VSS      always-on core supply and ground
+*   EN           enable pin (VDD swing); low = power-down
+*   CLK          bench clock (VDD swing), gated here to CLKG
+*   VDDA         switched rail: core, OTA, start-up (about 7 uA)
+*   VDDB         switched rail: output buffer (3.5 uA idle, about 28 uA boosted)
+*   VDDD         switched rail: wake-up sequencer (standard cells, 4 MHz)
+*   ENB          high (VDD) while EN is low, for other blocks' discharge switches
+*   PARKB        low while EN is low and for about 0.3 us after EN rises, then high
+*   CLKG         CLK and EN
+*   RST_N        EN and supply-good: resets the sequencer asynchronously
+*   PRE_DONE     from the sequencer (VDDD domain, near 0 V while VDDD is off)
+*   PRE          EN and not PRE_DONE
+*   READY_I      from the sequencer (VDDD domain, near 0 V while VDDD is off)
+*   READY        EN and READY_I
+*   VOUT         the reference output (10 pF): pulled to VSS while EN is low
+*
+* Everything that is not on VDDA runs on the always-on VDD and must leak very
+* little asleep (100 nA for the whole macro at ff, 125 C, 1.32 V). Measured at
+* that corner (0.15 um wide, VDS = 1.32 V): an lv NMOS leaks 2.2 nA off, an lv
+* PMOS 0.13 to 2.8 nA, and an lv NMOS gate that is on leaks 5.4 nA per um2
+* through the thin oxide; sg13_hv devices leak 5 to 60 pA. So the always-on
+* gates and all switches whose gate sits at VDD asleep are sg13_hv (thick
+* oxide), with L of 0.6 to 1 um; their speed at 1.08 V, -40 C is ample here.
+*
+* Headers: sg13_hv_pmos, L = 1 um. Off leakage times on-resistance, per square,
+* (ff 125 C 1.32 V leakage) x (ss -40 C 1.08 V resistance): lv L = 0.5 um
+* 10.6 nA.kOhm, hv L = 1 um 1.55 nA.kOhm, so hv headers leak about 7 times less
+* for the same drop. hv L = 1 um: 55 kOhm/sq (ss, -40 C, 1.08 V), 28 pA/um off
+* (ff, 125 C, 1.32 V).
+
+.subckt pwr_hdr VDD VSS EN CLK VDDA VDDB VDDD ENB PARKB CLKG RST_N PRE_DONE PRE
++ READY_I READY VOUT
+
+*---- EN buffer (always on) --------------------------------------------------
+* enb0 = not EN (small, fast: feeds PRE's NOR); eni = EN, clean internal enable
+XEN1P enb0 EN VDD VDD sg13_hv_pmos w=0.6u l=0.6u ng=1 m=1
+XEN1N enb0 EN VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+* eni also charges the PARKB RC: 2 um keeps its source resistance near 16 kOhm
+* (ss, -40 C), small beside the 280 kOhm
+XEN2P eni enb0 VDD VDD sg13_hv_pmos w=2u l=0.6u ng=1 m=1
+XEN2N eni enb0 VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+* ENB drives the header gates (260 um2 of hv gate) and the pull-downs: the
+* 4 um NMOS brings ENB down in 5 to 15 ns; off asleep it leaks about 65 pA
+* (ff, 125 C)
+XEN3P ENB eni VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 m=1
+XEN3N ENB eni VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
+
+*---- headers, gates at ENB ---------------------------------------------------
+* A: 7 uA at 10 mV needs under 1.4 kOhm at ss, -40 C, 1.08 V; 60 um gives
+* 1.0 kOhm (7.1 mV), and leaks 1.4 nA at ff, 125 C, 1.32 V
+XHA VDDA ENB VDD VDD sg13_hv_pmos w=60u l=1u ng=12 m=1
+* B: 28 uA boosted at 30 mV needs under 1.07 kOhm; 80 um gives 0.75 kOhm
+* (21 mV boosted, 2.6 mV idle at ss, -40 C, 1.08 V), 1.9 nA off
+XHB VDDB ENB VDD VDD sg13_hv_pmos w=80u l=1u ng=16 m=1
+* D: the sequencer's 100 uA, 1 ns clock-edge peaks come mostly from the decap
+* below; 120 um (about 0.5 kOhm) refills it in about 1 ns and leaks 2.9 nA
+* off (budget 10 nA)
+XHD VDDD ENB VDD VDD sg13_hv_pmos w=120u l=1u ng=24 m=1
+* VDDD decoupling: 1.94 pF; with the header it holds a 100 uA, 1 ns gulp to
+* under 30 mV of droop
+XCD VDDD VSS cap_cmim w=36u l=36u
+
+*---- pull-downs while EN is low (gate ENB, on asleep: no leakage issue) -------
+* 1 um / 0.45 um: about 6 kOhm (ss, -40 C), discharges a few pF in tens of ns
+XPDA VDDA ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XPDB VDDB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XPDD VDDD ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* VOUT: 10 pF falls from 0.6 V to 1 mV in 0.6 to 2.0 us; off while awake it
+* leaks some 10 pA at 0.6 V (ff, 125 C)
+XPDO VOUT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1
+
+*---- clock gate: CLKG = CLK and EN --------------------------------------------
+* NAND with the EN NMOS on top and the CLK NMOS at VSS: asleep ckb is held at
+* VDD by XCKPE, xc is held at VSS by the CLK NMOS, so no node charged from
+* VDD swings with CLK
+XCKPC ckb CLK VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
+XCKPE ckb eni VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
+XCKNE ckb eni xc VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XCKNC xc CLK VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+* drives the sequencer's clock tree (tens of fF) with sub-ns edges
+XCKIP CLKG ckb VDD VDD sg13_hv_pmos w=2u l=0.6u ng=1 m=1
+XCKIN CLKG ckb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+
+*---- RST_N = EN and SG ---------------------------------------------------------
+XRSP1 rsb eni VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XRSP2 rsb SG VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XRSN1 rsb eni rsx VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XRSN2 rsx SG VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+* output stage sized for a sub-ns edge into the ten flops' RESET_B (a slow release edge left the
+* flops between states, and the transient stalled there: docs/failures.md, F9)
+XRSIP RST_N rsb VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 m=1
+XRSIN RST_N rsb VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
+
+*---- PRE = EN and not PRE_DONE = NOR(enb0, PRE_DONE) ----------------------------
+* enb0's PMOS sits at VDD in series with PRE_DONE's: asleep it is off, so a
+* PRE_DONE left anywhere between the rails draws no crowbar current; enb0's
+* NMOS holds PRE at VSS
+XPRP1 prm enb0 VDD VDD sg13_hv_pmos w=1u l=0.6u ng=1 m=1
+XPRP2 PRE PRE_DONE prm VDD sg13_hv_pmos w=1u l=0.6u ng=1 m=1
+XPRN1 PRE enb0 VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+XPRN2 PRE PRE_DONE VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+
+*---- READY = EN and READY_I ---------------------------------------------------
+* eni's NMOS in series with READY_I's: asleep the NAND output is held at VDD by
+* eni's PMOS whatever READY_I does
+XRDP1 rdb eni VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XRDP2 rdb READY_I VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XRDN1 rdb eni rdx VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XRDN2 rdx READY_I VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XRDIP READY rdb VDD VDD sg13_hv_pmos w=0.6u l=0.6u ng=1 m=1
+XRDIN READY rdb VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+
+*---- PARKB: EN delayed by about 0.3 us ----------------------------------------
+* R C = 280 kOhm x 1.4 pF = 0.39 us; the NAND's threshold near VDD/2 gives
+* about 0.3 us. XPKD empties the capacitor while EN is low, so a short sleep
+* still gets the full delay; the NAND with eni makes PARKB fall with EN at once
+XPKR eni rcn VSS rppd w=0.5u l=538u b=0
+XPKC rcn VSS cap_cmim w=30.5u l=30.5u
+XPKD rcn ENB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XPKP1 pkb eni VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XPKP2 pkb rcn VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XPKN1 pkb eni pkx VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XPKN2 pkx rcn VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XPKIP PARKB pkb VDD VDD sg13_hv_pmos w=0.6u l=0.6u ng=1 m=1
+XPKIN PARKB pkb VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+
+*---- supply-good detector, on VDDA only ------------------------------------------
+* SG rises once VDDA exceeds a replica of the core's tightest path, the error
+* OTA: VA (DTMOST) + VSG (PMOS input pair) + its tail's headroom. The replica
+* runs at a current that does not depend on VDDA (a self-cascode reference),
+* so it sees one current density at every VDDA. The detector's gates may see
+* VDD-domain signals (pkb); it draws current only from VDDA: 0.1 to 0.25 uA.
+*
+* Reference: XDNA (4 x XDNB) over XDR, whose gate is n1: a self-cascode whose
+* current I (about 10 to 25 nA) is set by XDR. No device here has VDDA on a
+* thin gate (an lv NMOS gate at 1.32 V, 125 C leaks 5 nA per um2).
+XDPA pa pa VDDA VDDA sg13_hv_pmos w=1u l=4u ng=2 m=1
+XDPB n1 pa VDDA VDDA sg13_hv_pmos w=1u l=4u ng=2 m=1
+XDNB n1 n1 VSS VSS sg13_hv_nmos w=2u l=2u ng=4 m=1
+XDNA pa n1 r VSS sg13_hv_nmos w=8u l=2u ng=16 m=1
+XDR r n1 VSS VSS sg13_lv_nmos w=0.15u l=36u ng=1 m=1
+* start-up and guard: while the reference is off or weak (4 I below the
+* current of the hv leaker XDSU, a few nA near the threshold), st is high:
+* XDSK pulls pa low and XDZK holds z ("not good"). XDSU is thick-oxide: a
+* long lv leaker loses its channel current to gate leakage at 125 C. XDSC
+* lifts st with each VDDA step. At wake, pkb (high until PARKB rises) also
+* kicks pa hard through XDSK2 and holds z through XDZK2, so the reference is
+* up well before pkb falls and SG cannot glitch while it settles
+XDSU st VSS VDDA VDDA sg13_hv_pmos w=0.15u l=60u ng=1 m=1
+XDSC VDDA st cap_cmim w=8u l=8u
+XDSD st n1 VSS VSS sg13_hv_nmos w=8u l=2u ng=16 m=1
+XDSK pa st VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 m=1
+XDSK2 pa pkb VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+* tail replica: XDMT sources 2 I, biased through its own diode XDPM so that it
+* never turns fully on when the reference is weak
+XDNM pm n1 VSS VSS sg13_hv_nmos w=2u l=2u ng=4 m=1
+XDPM pm pm VDDA VDDA sg13_hv_pmos w=1u l=4u ng=2 m=1
+XDMT s pm VDDA VDDA sg13_hv_pmos w=2u l=4u ng=4 m=1
+* pair replica XDMP (diode) and its copy XDMP3, lv PMOS at about 3.6 times the
+* current density of a W/L = 10 pair at 0.75 uA (a conservative VSG); DTMOST
+* replica XDMD (gate = bulk = drain = VSS) near the core DTMOST's density: its
+* VA is within 25 mV of the core's (w=5u l=2u, 0.5 uA) at the five corners
+XDMP d d s VDDA sg13_lv_pmos w=0.3u l=10u ng=1 m=1
+XDMP3 xn d s VDDA sg13_lv_pmos w=0.3u l=10u ng=1 m=1
+XDMD VSS VSS d VSS sg13_lv_pmos w=0.5u l=10u ng=1 m=1
+* comparator: XDMP3's current (I once the tail has headroom) is copied into z
+* with gain 4 (XDNX, XDNY, XDPY, XDPY2) against 3 I (XDNZ): z rises when the
+* tail delivers more than 3/4 of its current. While SG is low a further I/4
+* (XDNH via XDNS) raises the trip point to 13/16: about 30 mV of hysteresis
+XDNX xn xn VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XDNY py xn VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XDPY py py VDDA VDDA sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XDPY2 z py VDDA VDDA sg13_hv_pmos w=2u l=2u ng=4 m=1
+XDNZ z n1 VSS VSS sg13_hv_nmos w=6u l=2u ng=12 m=1
+XDNH zh n1 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XDNS z sgb zh VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
+XDZK z st VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+XDZK2 z pkb VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+XDI1P sgb z VDDA VDDA sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+XDI1N sgb z VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
+XDI2P SG sgb VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1
+XDI2N SG sgb VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
+
+.ends pwr_hdr
