@@ -4,7 +4,7 @@ CONFIG  := signoff/inigap.toml
 N_PRE   ?= 16
 N_READY ?= 36
 
-.PHONY: sim check seq netlist res plots tools
+.PHONY: sim check seq netlist res tools
 
 # the wake-up at tt: t_settle_us, t_ready_us, ready_margin_us, vout_peak_v, vref_v
 sim: tools
@@ -12,7 +12,6 @@ sim: tools
 
 # every check of the configuration, then the list of what is not met yet
 check: tools
-	signoff lock
 	signoff run $(CONFIG); rc=$$?; \
 	echo "---- signoff/pending (not met yet, each with its reason) ----"; \
 	cat signoff/pending; exit $$rc
@@ -29,9 +28,6 @@ netlist:
 res:
 	python3 scripts/gen_res_array.py
 
-# the datasheet's curves (docs/*.png), from fresh simulations at tt
-plots: tools
-	python3 scripts/plots.py
 
 tools:
 	@for t in signoff ngspice iverilog vvp yosys python3; do \

@@ -4,17 +4,26 @@
 *   ready_margin_us  READY rise less the last exit of VREF from final +- 1 mV; vref_v is
 *                    refused when it is negative (READY before the settled output) or when
 *                    READY never rises (design review DR-8, second review case 3)
+* Brown-out (vdip > 0): once the macro is awake with READY set (at 14 us after a ramp of tramp
+* = 1 us), VDD falls to vdip in 1 us, stays there 2 us and comes back in 1 us (at 18 us); the
+* figures then belong to the return: READY's last rise against VREF's last exit, and vref_v 20
+* us after the return. A sequencer that keeps its state through the dip raises READY with the
+* supply, before the core has settled again, and vref_v is refused (DR-8).
 * vos (V) shifts the threshold of the OTA's INP device (the +-3 sigma offset runs).
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
 .param tramp=100u
 .param vos=0
+.param vdip=0
+.csparam vdip={vdip}
 .csparam vos={vos}
 .csparam tramp={tramp}
 .csparam vddv={vdd}
-.param tend={tramp+20u}
-VDD vdd 0 PWL(0 0 {tramp} {vdd})
+.param tret={vdip > 0 ? 18u : tramp}
+.csparam tret={tret}
+VDD vdd 0 PWL(0 0 {tramp} {vdd} {vdip > 0 ? 14u : tramp+1u} {vdd} {vdip > 0 ? 15u : tramp+2u} {vdip > 0 ? vdip : vdd}
++ {vdip > 0 ? 17u : tramp+3u} {vdip > 0 ? vdip : vdd} {vdip > 0 ? 18u : tramp+4u} {vdd})
 * bench clock, 4 MHz, 1 ns edges, its swing following the rising supply; the repeated PWL puts
 * time points every 0.25 ns through the 7 ns after each edge (docs/failures.md, F9)
 VCK ck 0 PWL(0n 0 0.1n 0.1 0.25n 0.25 0.5n 0.5 0.75n 0.75 1n 1 1.25n 1 1.5n 1 1.75n 1 2n 1 2.25n 1
@@ -29,20 +38,20 @@ XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
 XL4 vref 0 cap_cmim w={wcl} l={wcl}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-11
 .control
 if vos ne 0
   alter @n.xdut.x1.xota.xm1.nsg13_lv_pmos[delvto] = $&vos
 end
 save vref ready vdd
-let tstop = tramp + 20u
+let tstop = tret + 20u
 tran 1n $&tstop
 let half = vddv/2
 let tf0 = tstop - 1u
 meas tran vfin avg v(vref) from=$&tf0 to=$&tstop
 let err = abs(v(vref) - vfin)
 meas tran tlast when err=1m cross=last
-meas tran tready when v(ready)=$&half rise=1
+meas tran tready when v(ready)=$&half rise=last
 let margin = (tready - tlast)*1e6
 let t_ready = tready*1e6
 let t_settle = tlast*1e6

@@ -77,7 +77,7 @@ XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
 XL4 vref 0 cap_cmim w={wcl} l={wcl}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-11
 .control
 save vref ready
 tran 1n $&tend

@@ -84,11 +84,21 @@ XCKNC xc CLK VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 XCKIP CLKG ckb VDD VDD sg13_hv_pmos w=2u l=0.6u ng=1 m=1
 XCKIN CLKG ckb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 
-*---- RST_N = EN and SG ---------------------------------------------------------
+*---- RST_N = EN and SG, SG's rise delayed ---------------------------------------
+* SG reaches the gate through an RC of about 0.1 us and two inverters: the flops leave reset
+* only once the detector has finished switching (a release during its snap stopped the
+* transient: docs/failures.md, F9), and a supply-good glitch shorter than that is ignored.
+* EN still clears RST_N at once (eni goes straight to the gate). 300 kOhm x 0.33 pF.
+XSGR SG sgr VSS rppd w=0.5u l=577u b=0
+XSGC sgr VSS cap_cmim w=15u l=15u
+XSG1P sgi sgr VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XSG1N sgi sgr VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+XSG2P sgd sgi VDD VDD sg13_hv_pmos w=0.6u l=0.6u ng=1 m=1
+XSG2N sgd sgi VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
 XRSP1 rsb eni VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
-XRSP2 rsb SG VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
+XRSP2 rsb sgd VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
 XRSN1 rsb eni rsx VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
-XRSN2 rsx SG VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XRSN2 rsx sgd VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 * output stage sized for a sub-ns edge into the ten flops' RESET_B (a slow release edge left the
 * flops between states, and the transient stalled there: docs/failures.md, F9)
 XRSIP RST_N rsb VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 m=1
