@@ -2,7 +2,7 @@
 # signoff is the project's sign-off tool; only a last line SIGNOFF PASS is signed off.
 CONFIG  := signoff/inigap.toml
 N_PRE   ?= 16
-N_READY ?= 36
+N_READY ?= 32
 
 .PHONY: sim check seq netlist res tools
 

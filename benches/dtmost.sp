@@ -8,9 +8,11 @@
 *   bow_mv      VA at 41.25 C less the chord of the two ends (the curvature Vref inherits)
 *   dv8_mv      VA less that of a unit at an eighth of the current (Q2's density), 27 C
 .param i27=0.33u
-BQ 0 va I = {i27}*(temper + 273.15)/300.15
+* the bias current comes from the supply rail, as the core's mirror output does
+VDD vdd 0 {vdd}
+BQ vdd va I = {i27}*(temper + 273.15)/300.15
 XQ 0 0 va 0 sg13_lv_pmos w=4u l=4u ng=1 m=1
-BQ8 0 vb I = {i27}*(temper + 273.15)/300.15/8
+BQ8 vdd vb I = {i27}*(temper + 273.15)/300.15/8
 XQ8 0 0 vb 0 sg13_lv_pmos w=4u l=4u ng=1 m=1
 .control
 dc temp -40 125 1.25

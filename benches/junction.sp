@@ -5,7 +5,9 @@
 * The unit carries Q1's current in the core, 0.33 uA x T/300 K. A single device has no working
 * state to lose, so this bench prints no vref_v.
 .param i27=0.33u
-BQ 0 va I = {i27}*(temper + 273.15)/300.15
+* the bias current comes from the supply rail, as the core's mirror output does
+VDD vdd 0 {vdd}
+BQ vdd va I = {i27}*(temper + 273.15)/300.15
 XQ nd ng va nw sg13_lv_pmos w=4u l=4u ng=1 m=1
 VD nd 0 0
 VG ng 0 0

@@ -84,7 +84,9 @@ tran 1n $&tend
 let half = vddv/2
 let tf0 = tend - 1u
 meas tran vfin avg v(vref) from=$&tf0 to=$&tend
-meas tran rdyend find v(ready) at=$&tend
+* READY 10 ns before the end: $&tend prints with 7 digits, which can fall past the last point
+let tr0 = tend - 10n
+meas tran rdyend find v(ready) at=$&tr0
 let err = abs(v(vref) - vfin)
 meas tran tlast when err=1m cross=last
 meas tran tready when v(ready)=$&half rise=1 from=$&t1

@@ -28,15 +28,16 @@
 // (to READY_I the same with N_READY), by where in the period the release falls. A release
 // within sync1's recovery window before an edge may instead be counted from the next edge: up
 // to (2+N) periods plus that window and sync1's resolution time. At the 4 MHz bench clock
-// (250 ns) and the defaults N_PRE = 16, N_READY = 36: PRE_DONE 4.25 to 4.5 us and READY_I
-// 9.25 to 9.5 us after RST_N rises.
-// Flop count: 2 + clog2(N_READY) + 2 (ten at the defaults).
+// (250 ns) and the defaults N_PRE = 16, N_READY = 32: PRE_DONE 4.25 to 4.5 us and READY_I
+// 8.25 to 8.5 us after RST_N rises. N_READY was 36 until the wake bench at ss_cold gave READY at
+// 10.6 us after EN (docs/failures.md, F13); 32 leaves 1.75 us of ready_margin at sf_hot.
+// Flop count: 2 + clog2(N_READY) + 2 (nine at the defaults).
 
 `timescale 1ns/1ps
 
 module wake_seq #(
     parameter int N_PRE   = 16,   // cycles of the synchronised count until PRE_DONE
-    parameter int N_READY = 36    // cycles of the synchronised count until READY_I
+    parameter int N_READY = 32    // cycles of the synchronised count until READY_I
 ) (
     input  logic CLK,
     input  logic RST_N,      // from pwr_hdr: low while EN is low or VDDD is not good

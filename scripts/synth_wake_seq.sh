@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # synth_wake_seq.sh: regenerate spice/wake_seq.spice from rtl/wake_seq.sv.
 #
-#   scripts/synth_wake_seq.sh [N_PRE=16] [N_READY=36] [SYNTH_DIR=folder]
+#   scripts/synth_wake_seq.sh [N_PRE=16] [N_READY=32] [SYNTH_DIR=folder]
 #
 # Make-style variables, from the command line or the environment. Run from the project root.
 # Yosys reads the RTL, chparam sets N_PRE and N_READY, scripts/synth_wake_seq.ys maps it to the
@@ -17,7 +17,7 @@ for a in "$@"; do
     esac
 done
 N_PRE=${N_PRE:-16}
-N_READY=${N_READY:-36}
+N_READY=${N_READY:-32}
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 KIT_SPICE=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -11,8 +11,9 @@
 .subckt dtm_core VDDA VSS VC VA VB QB VBG IBP IBN VG
 
 * --- driver and reference ---
-* driver: W/L 1/2 puts VC near 0.4 V at 1.25 uA, inside the 5T OTA's output range
-XMDRV VG VC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
+* driver: W/L 1/4 puts VC near 0.43 V at 1.25 uA, inside the OTA's output range; L = 2 um left VC
+* 13 mV under the cascoded load's floor at ff_hot (docs/failures.md, F12)
+XMDRV VG VC VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 * reference diode: the same 2u/10u unit as the mirror outputs (1:1), 20 um^2 for
 * sigma(VT) 0.5 mV; W/L 0.2 keeps it near moderate inversion (gm/I ~ 10) so VT mismatch
 * reaches the current weakly, at a VSG of about 0.55 V

@@ -1,6 +1,6 @@
 // wake_seq_tb: self-checking Icarus bench of rtl/wake_seq.sv (iverilog -g2012).
 //
-// Four instances share CLK and RST_N: the default (16, 36), a short one (3, 7), the smallest
+// Four instances share CLK and RST_N: the default (16, 32), a short one (3, 7), the smallest
 // legal one (1, 2) and one whose N_READY is a power of two (5, 32, the counter's full range).
 // Each numbered check below is one check over all four instances, or over one instance where
 // it says so; it fails once however many samples disagree. The bench prints a line for each
@@ -18,7 +18,7 @@ module wake_seq_tb;
     localparam int      NI   = 4;
 
     // Parameters of the instances, in the order u0..u3.
-    localparam int NP0 = 16, NR0 = 36;
+    localparam int NP0 = 16, NR0 = 32;
     localparam int NP1 = 3,  NR1 = 7;
     localparam int NP2 = 1,  NR2 = 2;
     localparam int NP3 = 5,  NR3 = 32;

@@ -67,3 +67,62 @@ block named, run with the kit's models at tt).
   fs 0.3559 (-41 to +39 mV). Vref moves with R3/R2 x dVA, about +-53 mV (+-9%), so the 5% vref
   row cannot be met untrimmed at ss and ff with this core; see signoff/pending.
 - Fix: not yet (next issue: corners).
+
+## F9. Transients with the sequencer on transistors stop on 'timestep too small' (open)
+- Seen: wake, ramp and rewake benches at tt: ngspice stops with 'Timestep too small ... trouble
+  with node xdut.x1.xpwr.enb0' at the moment the flops leave reset (RST_N rising, about 0.45 us
+  after EN), and with a maximum step of 10 ns also at some clock edges (7.6 us, exactly a
+  breakpoint of the repeated clock PWL). The named node is not the cause: enb0 sits still at
+  0 V through the event, and the same node is named for every stop.
+- Runs that isolate it (pwr_hdr and the sequencer alone, a load resistor on VDDA, 1.2 V, tt,
+  gear, 10 ns maximum step, scratch decks): the stop stays with any of reltol 1e-3, abstol
+  1e-10 to 1e-12, vntol 1e-4 to 1e-6, chgtol, rshunt, cshunt 1 to 5 fF, itl4 = 100, pivrel,
+  trtol 1 or 20, maxord 1, a 10 fF capacitor on enb0, an ideal 1.94 pF decap on VDDD or none, a
+  500 or 50 Ohm resistor in place of header D, and an lv RST_N driver or an lv buffer on VDDD.
+  It goes away when the flops sit on the ideal supply (or behind 1 mOhm), or when an ideal
+  source drives their RESET_B: it needs the solved VDDD rail and the driven RST_N together.
+  trap integration stops too. The kit's flop netlist itself is ordinary (as/ad given).
+- What is in place: the flops' release now follows the supply-good detector's snap by about
+  0.1 us (an RC and two inverters between SG and the RST_N gate, which also filters SG
+  glitches), since the stop first sat exactly at the snap; the transient benches use gear,
+  reltol 1e-4, abstol 1e-11 and a 1 ns maximum step, with time points every 0.25 ns through
+  each clock edge. With these the wake-up at tt, 1.2 V passed (t_settle 6.27 us, t_ready
+  9.85 us); a ramp of 1 us at tt stopped at 1.19 us before the delay was added.
+- Open: the cause in the models or in ngspice's handling of the two solved nodes is not found.
+  A row whose transient stops has no figure and fails; each such row is in signoff/pending.
+
+## F10. The rewake bench refused every figure
+- Seen: the CI run (2026-12-25): rewake at all five corners printed 'READY V off the working
+  state' with VREF settled; ngspice said 'find(AT): out of interval'.
+- Cause: the final READY sample was measured at $&tend, which ngspice prints with seven digits
+  (2.910000e-05), a hair past the transient's last point.
+- Fix: READY is sampled 10 ns before the end.
+
+## F11. On a 100 us ramp at fs_cold READY rose before VREF had settled (open)
+- Seen: the CI run (2026-12-25), ramp bench at fs_cold (1.32 V, -40 C), ramp of 100 us: READY
+  at 84.1 us, VREF within 1 mV of its final value only from 100.4 us: ready_margin -16.3 us,
+  and vref_v refused. At ss_cold (1.08 V) the same ramp gave +2.97 us.
+- Cause: the supply-good detector releases at 0.949 V at fs_cold, and the count runs out while
+  the supply is still rising towards 1.32 V; VREF follows the supply by about 1 mV over that
+  rise (the op bench: 0.6386 V at 1.08 V, 0.6397 V at 1.32 V), so it is not within 1 mV of its
+  final value until the ramp ends.
+- Fix: not yet. Either VREF's supply dependence must fall well below 1 mV over the range (the
+  core loop's gain, DR-3) or READY must wait for the supply to stop rising; both are the next
+  issue's.
+
+## F12. The error OTA's output sat below its load's range at ff_hot
+- Seen: the CI run (2026-12-25): op.m_ota_out_lo_v -3 to -13 mV at ff_hot (27 C, 1.08 to
+  1.32 V); the core loop's DC gain fell to 21.7 dB there (loop_core) and psrr to 34.0 dB.
+- Cause: at fast NMOS and high temperature the NMOS driver needs less gate voltage, so VC (the
+  OTA's output) fell under the cascoded load's floor and the output cascode left saturation.
+- Fix: driver L from 2 to 4 um (VC about 30 mV higher at the same current). signoff sim op,
+  loop_core and psrr at ff_hot, ss_cold and tt (2026-12-25): ota_out +32.5 mV at ff_hot, psrr
+  41.9 dB at ff_hot, pm_core 76 to 84 deg.
+
+## F13. READY later than 10 us at ss_cold
+- Seen: the CI run (2026-12-25): wake.t_ready_us 10.61 at ss_cold and 10.11 at sf_hot (tt
+  9.85), with ready_margin 2.75 to 4.04 us at every corner.
+- Cause: N_READY = 36 had been set from the typical count; cold, the supply-good detector
+  releases about three clock cycles later.
+- Fix: N_READY = 32 (the sequencer has nine flops now). Header A also went from 60 to 72 um
+  (hdr_a_drop was 10.7 mV at fs_cold, 1.08 V; now 8.9 mV, signoff sim op at fs_cold).

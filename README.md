@@ -1,0 +1,65 @@
+# Inigap: a duty-cycled 0.600 V reference for IHP SG13G2
+
+Inigap is a voltage-reference hard macro: a DTMOST Banba bandgap core with an error OTA, a
+start-up that senses the bandgap output and a precharge path, a two-stage buffer that drives
+10 pF, power-down headers with an always-on supply-good detector, and a wake-up sequencer in
+SystemVerilog synthesised to the kit's standard cells. It sleeps at under 100 nA and wakes,
+settled to 1 mV, within 10 us, from 1.08 to 1.32 V and -40 to 125 C. READY rises only after
+VREF has settled.
+
+Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
+
+```
+ VDD ──┬──────────────────────────────────────────────────────────────────────────┐
+       │ pwr_hdr (always on): EN buffer, headers A/B/D, pull-downs, clock gate,    │
+       │ supply-good detector on VDDA, RST_N = EN and SG, PRE and READY gates      │
+       │  header A ─▶ VDDA        header B ─▶ VDDB        header D ─▶ VDDD         │
+       ▼                                                                          ▼
+ ┌───────────┐ VC ┌─────────────────────────────┐ VBG ┌──────────────────┐ VOUT   wake_seq
+ │ err_ota   │───▶│ dtm_core: NMOS driver, PMOS │────▶│ vref_buf         │──┬─▶ VREF  (sg13g2
+ │ PMOS pair │◀VA─│ reference VG, cascoded      │ IBN │ NMOS pair, Miller│  │   cells on VDDD)
+ │ cascoded  │◀VB─│ mirror, DTMOSTs 1:8, bias   │────▶│ boost on PRE     │◀─┘ INN  CLKG RST_N
+ └───────────┘    │ res_array R1 R2a R2b R3     │     └────────▲─────────┘     │ PRE_DONE
+                  └────────────▲────────────────┘              │ BOOST         │ READY_I
+                               │ kick while VBG is low         │               ▼
+                        ┌──────┴───────────────────────────────┴──┐    PRE, READY (pwr_hdr)
+                        │ startup: senses VBG; boost source on PRE │
+                        └──────────────────────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Rows that miss, and everything not built yet, are in `signoff/pending` with their figures and
+reasons; design failures met on the way are in `docs/failures.md`; each design-review finding
+and the row that covers it is in `docs/review.md`.
+
+## Set-up and the two commands
+
+The project needs, on PATH: `signoff` (the project's sign-off tool), ngspice (45), Icarus
+Verilog (iverilog, vvp), Yosys (with read_slang built in), python3 and make; and the IHP SG13G2
+kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). A missing tool or kit stops with a message.
+
+    make sim      # the macro's wake-up at typical: t_settle_us, t_ready_us, ready_margin_us, vout_peak_v
+    make check    # the tests: signoff run on signoff/inigap.toml, then the pending list
+
+`.ci/run` installs what the scripts use (scipy, matplotlib) and runs `make check` with an empty
+HOME. `signoff run` ends with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list.
+
+Other targets: `make seq` (the sequencer's RTL bench alone), `make netlist` (regenerate
+`spice/wake_seq.spice` from the RTL with Yosys; N_PRE and N_READY are make variables), `make
+res` (regenerate `spice/res_array.spice`).
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `spice/` | one leaf block a file (dtm_core, res_array, err_ota, startup, vref_buf, pwr_hdr), the generated sequencer netlist (wake_seq) and the top (inigap, not a signoff cell) |
+| `rtl/`, `tb/` | the wake-up sequencer and its Icarus bench |
+| `benches/` | plain ngspice decks, one a bench: dtmost, junction, op, temp, psrr, loop_core, loop_buf, supply, wake, rewake, ramp |
+| `signoff/` | the configuration (inigap.toml), the locked limits and corners, the pending list |
+| `scripts/` | the sequencer's bench and synthesis, the resistor-array generator |
+| `tests/faults/` | planted faults (patches that signoff applies to a copy) |
+| `docs/`, `doc/` | failures, the review table, the second review's cases |
