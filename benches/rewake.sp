@@ -77,7 +77,9 @@ XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
 XL4 vref 0 cap_cmim w={wcl} l={wcl}
-.options method=gear reltol=1e-4 abstol=1e-11
+* backward Euler (gear, order 1): with order 2 the kit's flops stopped the transient on 'timestep too
+* small' as they left reset or at clock edges (docs/failures.md, F9)
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11
 .control
 save vref ready
 tran 1n $&tend

@@ -15,8 +15,8 @@ would rise with EN while VREF was still low, and the buffer would get no boost.
 
 Now: RST_N is EN and supply-good, so it falls with EN at once and clears the flops
 asynchronously; header D opens and a pull-down empties VDDD while EN is low. The rewake bench
-wakes the macro, puts it to sleep for 100 ns (every corner) or 1 and 10 us (typical), wakes it
-again and judges the second wake-up (rows rewake_order, rewake_time, rewake_order_long). Sleeps
+wakes the macro, puts it to sleep for 100 ns (typical and the two cold corners, where the rail
+leaks least) or 1 and 10 us (typical), wakes it again and judges the second wake-up (rows rewake_order, rewake_time, rewake_order_long). Sleeps
 of 1 ms were not simulated: see docs/review.md.
 
 2. A start-up that lets go on VA cannot tell the working state from the false one

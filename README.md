@@ -3,9 +3,10 @@
 Inigap is a voltage-reference hard macro: a DTMOST Banba bandgap core with an error OTA, a
 start-up that senses the bandgap output and a precharge path, a two-stage buffer that drives
 10 pF, power-down headers with an always-on supply-good detector, and a wake-up sequencer in
-SystemVerilog synthesised to the kit's standard cells. It sleeps at under 100 nA and wakes,
-settled to 1 mV, within 10 us, from 1.08 to 1.32 V and -40 to 125 C. READY rises only after
-VREF has settled.
+SystemVerilog synthesised to the kit's standard cells. Its specification: sleep at under 100 nA
+and wake, settled to 1 mV, within 10 us, from 1.08 to 1.32 V and -40 to 125 C, with READY rising
+only after VREF has settled. This is the first cut on transistors, working at typical; the
+table below shows where it stands at every corner.
 
 Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 
