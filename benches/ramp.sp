@@ -25,13 +25,16 @@
 VDD vdd 0 PWL(0 0 {tramp} {vdd} {vdip > 0 ? 14u : tramp+1u} {vdd} {vdip > 0 ? 15u : tramp+2u} {vdip > 0 ? vdip : vdd}
 + {vdip > 0 ? 17u : tramp+3u} {vdip > 0 ? vdip : vdd} {vdip > 0 ? 18u : tramp+4u} {vdd})
 * bench clock, 4 MHz, 1 ns edges, its swing following the rising supply; the repeated PWL puts
-* time points every 0.25 ns through the 7 ns after each edge (docs/failures.md, F9)
-VCK ck 0 PWL(0n 0 0.1n 0.1 0.25n 0.25 0.5n 0.5 0.75n 0.75 1n 1 1.25n 1 1.5n 1 1.75n 1 2n 1 2.25n 1
-+ 2.5n 1 2.75n 1 3n 1 3.25n 1 3.5n 1 3.75n 1 4n 1 4.25n 1 4.5n 1 4.75n 1 5n 1 5.25n 1
-+ 5.5n 1 5.75n 1 6n 1 6.25n 1 6.5n 1 6.75n 1 7n 1 125n 1 125.1n 0.9 125.25n 0.75 125.5n 0.5
-+ 125.75n 0.25 126n 0 126.25n 0 126.5n 0 126.75n 0 127n 0 127.25n 0 127.5n 0 127.75n 0
-+ 128n 0 128.25n 0 128.5n 0 128.75n 0 129n 0 129.25n 0 129.5n 0 129.75n 0 130n 0 130.25n 0
-+ 130.5n 0 130.75n 0 131n 0 131.25n 0 131.5n 0 131.75n 0 132n 0 250n 0 r=0 td=0.1u)
+* time points every 0.25 ns through the 3 ns after each edge and every 0.5 ns to 16 ns: at the
+* low supply of a slow ramp the flops switch later than 7 ns after the edge, and a window of
+* 7 ns stopped the run there (docs/failures.md, F9)
+VCK ck 0 PWL(0n 0 0.1n 0.1 0.25n 0.25 0.5n 0.5 0.75n 0.75 1n 1 1.25n 1 1.5n 1 1.75n 1 2n 1 2.25n
++ 1 2.5n 1 2.75n 1 3n 1 3.5n 1 4n 1 4.5n 1 5n 1 5.5n 1 6n 1 6.5n 1 7n 1 7.5n 1 8n 1 8.5n 1 9n 1
++ 9.5n 1 10n 1 10.5n 1 11n 1 11.5n 1 12n 1 12.5n 1 13n 1 13.5n 1 14n 1 14.5n 1 15n 1 15.5n 1 16n 1
++ 125n 1 125.1n 0.9 125.25n 0.75 125.5n 0.5 125.75n 0.25 126n 0 126.25n 0 126.5n 0 126.75n 0 127n
++ 0 127.25n 0 127.5n 0 127.75n 0 128n 0 128.5n 0 129n 0 129.5n 0 130n 0 130.5n 0 131n 0 131.5n 0
++ 132n 0 132.5n 0 133n 0 133.5n 0 134n 0 134.5n 0 135n 0 135.5n 0 136n 0 136.5n 0 137n 0 137.5n 0
++ 138n 0 138.5n 0 139n 0 139.5n 0 140n 0 140.5n 0 141n 0 250n 0 r=0 td=0.1u)
 BCLK clk 0 V = v(vdd)*v(ck)
 XDUT vdd 0 vdd clk vref ready inigap
 XL1 vref 0 cap_cmim w={wcl} l={wcl}

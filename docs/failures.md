@@ -114,14 +114,17 @@ block named, run with the kit's models at tt).
   core loop's gain, DR-3) or READY must wait for the supply to stop rising; both are the next
   issue's.
 
-## F12. The error OTA's output sat below its load's range at ff_hot
+## F12. The error OTA's output sat below its load's range at ff_hot (open)
 - Seen: the CI run (2026-12-25): op.m_ota_out_lo_v -3 to -13 mV at ff_hot (27 C, 1.08 to
   1.32 V); the core loop's DC gain fell to 21.7 dB there (loop_core) and psrr to 34.0 dB.
 - Cause: at fast NMOS and high temperature the NMOS driver needs less gate voltage, so VC (the
-  OTA's output) fell under the cascoded load's floor and the output cascode left saturation.
-- Fix: driver L from 2 to 4 um (VC about 30 mV higher at the same current). signoff sim op,
-  loop_core and psrr at ff_hot, ss_cold and tt (2026-12-25): ota_out +32.5 mV at ff_hot, psrr
-  41.9 dB at ff_hot, pm_core 76 to 84 deg.
+  OTA's output) falls under the cascoded load's floor and the output cascode leaves saturation.
+- Tried: driver L from 2 to 4 um. ota_out +32.5 mV and psrr 41.9 dB at ff_hot (signoff sim op,
+  psrr at ff_hot), but the TC at tt rose from 85 to 120 ppm/C at 1.2 V (a second CI run,
+  2026-12-25, and signoff sim temp at tt with L = 2 and 4 um side by side); L = 3 um gave
+  ota_out +11 mV and psrr 39.1 dB at ff_hot and 106 to 112 ppm/C at tt. Reverted to 2 um: the
+  cause of the TC's dependence on the driver is not yet found.
+- Fix: not yet (the OTA load's bias at the corners is the next issue's).
 
 ## F13. READY later than 10 us at ss_cold
 - Seen: the CI run (2026-12-25): wake.t_ready_us 10.61 at ss_cold and 10.11 at sf_hot (tt
