@@ -43,7 +43,9 @@ with a replica of the OTA's tightest path (DTMOST, input pair, tail), so its thr
 what the core needs. The ramp bench refuses vref_v when READY rises before VREF has settled
 (rows ramp_start and ramp_order), and a brown-out mode of the same bench drops the supply with
 READY set and judges the return (rows brownout_order and brownout_vref, and the planted fault
-that removes the detector).
+that removes the detector). On ramps of 1 us READY now waits for the settled output at every
+corner; on ramps of 100 us it still rises while VREF is following the rising supply by more than
+1 mV (docs/failures.md, F11), so the case stays open on the pending list.
 
 4. With too little VA the DTMOST pair stops being PTAT when hot
 ---------------------------------------------------------------

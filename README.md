@@ -30,7 +30,34 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 
 ## Results
 
-RESULTS_TABLE
+From the last signoff run: `.ci/run` (make check) on a clean clone of commit 7998687,
+2026-12-25, signoff 1.6c, at the five corners of the specification, on the schematics (no block
+is drawn yet). Worst figure over the corners, and the figure at tt. Rows whose runs had not
+finished when this table was written are marked so; signoff's own table for a run is
+build/signoff/inigap/spec/table.md.
+
+| row | limit | worst (where) | tt | status |
+|---|---|---|---|---|
+| vref (27 C, 1.08/1.2/1.32 V) | 0.570 to 0.630 V | 0.5569 V (ff_hot), 0.6416 V (ss_cold) | 0.5989 to 0.5998 V | missed at the four outer corners (DR-6) |
+| tc | max 100 ppm/C | 133.1 (sf_hot, 1.08 V) | 78.7 to 91.4 | missed outside tt |
+| mismatch (sigma/mean, 50 samples) | max 1.5% | 3.12% | 3.12% | missed |
+| idd_active (tt, 1.2 V) | max 20 uA | | 15.63 uA | met |
+| idd_pd | max 100 nA | 9.33 nA (ff_hot) | 0.18 nA | met |
+| wake (t_settle) | max 10 us | 7.36 us (sf_hot) | 6.27 us | met |
+| ready_order | min 0 us | 1.75 us (sf_hot) | 2.58 us | met |
+| ready_time | max 10 us | 9.61 us (ss_cold) | 8.85 us | met |
+| psrr (1 kHz) | min 40 dB | 34.0 dB (ff_hot) | 46.8 dB | missed at ff_hot |
+| pm_core (1 to 20 pF) | min 50 deg | 69.5 deg (fs_cold) | 75.9 deg | met |
+| pm_buf (1 to 20 pF) | min 50 deg | 56.4 deg (ff_hot, 20 pF) | 58.5 deg (20 pF) | met |
+| ramp_start (1 and 100 us) | 0.570 to 0.630 V | 0.5480 V (sf_hot, 1 us); refused on every 100 us ramp that finished (READY before the settled output) | 0.5994 V (1 us); refused (100 us) | missed |
+| model_err | max 2 mV | | | not built yet |
+| seq_bench | max 0 | | 0 | met |
+| seq_setup, seq_hold, seq_drc | | | | not built yet |
+| junction (stretch) | | 1.20% (125 C) | 0.0011% (27 C), 0.68% (125 C) | printed |
+| tc_typ (stretch) | max 40 ppm/C | | 84.9 | missed |
+| wake_typ (stretch) | max 3 us | | 6.27 us | missed |
+
+The project's own rows (design-review coverage) and their figures are in docs/review.md.
 
 Rows that miss, and everything not built yet, are in `signoff/pending` with their figures and
 reasons; design failures met on the way are in `docs/failures.md`; each design-review finding

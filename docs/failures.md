@@ -91,6 +91,10 @@ block named, run with the kit's models at tt).
   ss_cold, the brown-out to 0.6 V and the rewake after 10 us at tt, which had stopped, ran to
   the end, and the wake-up at tt gave the same figures as order 2 within 5 ns (t_settle 6.308
   against 6.303 us, t_ready 8.854 us both). The cause inside the models is not known.
+- Then a 100 us ramp at tt still stopped, at 72 us (VDD 0.86 V), 10 ns after a clock edge: at
+  that supply the flops switch later than the 7 ns of fine time points after each edge. The
+  ramp bench's clock now has points every 0.25 ns to 3 ns and every 0.5 ns to 16 ns after each
+  edge; the isolated deck then ran a 100 us ramp through (scratch deck, 2026-12-25).
 - Also kept: the flops' release follows the supply-good detector's snap by about 0.1 us (an RC
   and two inverters between SG and the RST_N gate, which also filters SG glitches), since the
   stop first sat exactly at the snap.
@@ -110,6 +114,11 @@ block named, run with the kit's models at tt).
   the supply is still rising towards 1.32 V; VREF follows the supply by about 1 mV over that
   rise (the op bench: 0.6386 V at 1.08 V, 0.6397 V at 1.32 V), so it is not within 1 mV of its
   final value until the ramp ends.
+- Seen again: the CI run of commit 7998687 (N_READY = 32), 100 us ramps: ready_margin -20.8 us
+  at tt (READY at 79.9 us), -33.5 us at sf_hot and -47.1 us at ff_hot (READY at 53.6 us). At
+  the hot corners the detector's threshold is low (0.553 V of VDDA at ff_hot, 0.596 V at
+  sf_hot), so the sequencer starts counting while the supply is far from its final value: the
+  replica follows the OTA's headroom, which is small when hot, but not the line regulation.
 - Fix: not yet. Either VREF's supply dependence must fall well below 1 mV over the range (the
   core loop's gain, DR-3) or READY must wait for the supply to stop rising; both are the next
   issue's.
