@@ -50,7 +50,7 @@ XEN3N ENB eni VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2 m=1
 
 *---- headers, gates at ENB ---------------------------------------------------
 * A: the core side's current at 10 mV: 60 um dropped 10.7 mV at fs_cold, 1.08 V (op bench),
-* so 72 um (drop about 8.9 mV there); it leaks about 1.7 nA at ff, 125 C, 1.32 V
+* so 72 um (8.9 mV there, op bench); off leakage scaled from 60 um: about 1.7 nA at ff_hot
 XHA VDDA ENB VDD VDD sg13_hv_pmos w=72u l=1u ng=12 m=1
 * B: 28 uA boosted at 30 mV needs under 1.07 kOhm; 80 um gives 0.75 kOhm
 * (21 mV boosted, 2.6 mV idle at ss, -40 C, 1.08 V), 1.9 nA off
