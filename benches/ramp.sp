@@ -24,33 +24,29 @@
 .csparam tret={tret}
 VDD vdd 0 PWL(0 0 {tramp} {vdd} {vdip > 0 ? 14u : tramp+1u} {vdd} {vdip > 0 ? 15u : tramp+2u} {vdip > 0 ? vdip : vdd}
 + {vdip > 0 ? 17u : tramp+3u} {vdip > 0 ? vdip : vdd} {vdip > 0 ? 18u : tramp+4u} {vdd})
-* bench clock, 4 MHz, 1 ns edges, its swing following the rising supply; the repeated PWL puts
-* time points every 0.25 ns through the 3 ns after each edge and every 0.5 ns to 16 ns: at the
-* low supply of a slow ramp the flops switch later than 7 ns after the edge, and a window of
-* 7 ns stopped the run there (docs/failures.md, F9)
-VCK ck 0 PWL(0n 0 0.1n 0.1 0.25n 0.25 0.5n 0.5 0.75n 0.75 1n 1 1.25n 1 1.5n 1 1.75n 1 2n 1 2.25n
-+ 1 2.5n 1 2.75n 1 3n 1 3.5n 1 4n 1 4.5n 1 5n 1 5.5n 1 6n 1 6.5n 1 7n 1 7.5n 1 8n 1 8.5n 1 9n 1
-+ 9.5n 1 10n 1 10.5n 1 11n 1 11.5n 1 12n 1 12.5n 1 13n 1 13.5n 1 14n 1 14.5n 1 15n 1 15.5n 1 16n 1
-+ 125n 1 125.1n 0.9 125.25n 0.75 125.5n 0.5 125.75n 0.25 126n 0 126.25n 0 126.5n 0 126.75n 0 127n
-+ 0 127.25n 0 127.5n 0 127.75n 0 128n 0 128.5n 0 129n 0 129.5n 0 130n 0 130.5n 0 131n 0 131.5n 0
-+ 132n 0 132.5n 0 133n 0 133.5n 0 134n 0 134.5n 0 135n 0 135.5n 0 136n 0 136.5n 0 137n 0 137.5n 0
-+ 138n 0 138.5n 0 139n 0 139.5n 0 140n 0 140.5n 0 141n 0 250n 0 r=0 td=0.1u)
-BCLK clk 0 V = v(vdd)*v(ck)
-XDUT vdd 0 vdd clk vref ready inigap
+* bench clock, 4 MHz, 1 ns edges, its swing following the rising supply, through 1 kOhm (the
+* output resistance of a small on-chip driver); EN is tied to VDD through 1 kOhm as well
+VCK ck 0 PULSE(0 1 0.1u 1n 1n 124n 250n)
+BCKS cks 0 V = v(vdd)*v(ck)
+RCK cks clk 1k
+REN vdd en 1k
+XDUT vdd 0 en clk vref ready inigap
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
 XL4 vref 0 cap_cmim w={wcl} l={wcl}
-* backward Euler (gear, order 1): with order 2 the kit's flops stopped the transient on 'timestep too
-* small' as they left reset or at clock edges (docs/failures.md, F9)
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-11
+* backward Euler (gear, order 1), a 3 ns longest step and 1 fF from every node to ground (a
+* floor of wiring capacitance that every drawn node has): without them the kit's flops and the
+* stacked gates' inner nodes stopped the transient on 'timestep too small' at clock edges
+* (doc/failures.md, F9)
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=1e-15
 .control
 if vos ne 0
   alter @n.xdut.x1.xota.xm1.nsg13_lv_pmos[delvto] = $&vos
 end
 save vref ready vdd
 let tstop = tret + 20u
-tran 1n $&tstop
+tran 1n $&tstop 0 3n
 let half = vddv/2
 let tf0 = tstop - 1u
 meas tran vfin avg v(vref) from=$&tf0 to=$&tstop

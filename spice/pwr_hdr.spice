@@ -9,7 +9,7 @@
 *   VDDD         switched rail: wake-up sequencer (standard cells, 4 MHz)
 *   ENB          high (VDD) while EN is low, for other blocks' discharge switches
 *   PARKB        low while EN is low and for about 0.3 us after EN rises, then high
-*   CLKG         CLK and EN
+*   CLKG         CLK, gated: runs only while RST_N is high and READY_I low
 *   RST_N        EN and supply-good: resets the sequencer asynchronously
 *   PRE_DONE     from the sequencer (VDDD domain, near 0 V while VDDD is off)
 *   PRE          EN and not PRE_DONE
@@ -72,17 +72,33 @@ XPDD VDDD ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * leaks some 10 pA at 0.6 V (ff, 125 C)
 XPDO VOUT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 m=1
 
-*---- clock gate: CLKG = CLK and EN --------------------------------------------
-* NAND with the EN NMOS on top and the CLK NMOS at VSS: asleep ckb is held at
+*---- clock gate: CLKG = CLK and cke, cke = RST_N and not READY_I ----------------
+* The sequencer's clock runs only while it has work: not in reset (asleep, or the supply not
+* yet good) and not once READY_I is set, so its flops draw no clock power while the macro is
+* awake and settled (nine flops at 4 MHz, about 0.8 uA). Glitches: READY_I rises one
+* clock-to-Q after a rising edge, so CLKG only falls early in that high phase, after every flop
+* has taken its value; RST_N's asynchronous release may start CLKG mid-phase, which is the same
+* recovery case as before for sync1 (the synchroniser's job), while every other flop's D is at
+* its reset value until sync2 is high. RST_N = not rsb, so cke = NOR(rsb, READY_I); READY_I is
+* near 0 V while VDDD is off, and rsb is high asleep, so cke is held low.
+XCEP1 cem rsb VDD VDD sg13_hv_pmos w=0.6u l=0.6u ng=1 m=1
+XCEP2 cke READY_I cem VDD sg13_hv_pmos w=0.6u l=0.6u ng=1 m=1
+XCEN1 cke rsb VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+XCEN2 cke READY_I VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+* NAND with the enable NMOS on top and the CLK NMOS at VSS: asleep ckb is held at
 * VDD by XCKPE, xc is held at VSS by the CLK NMOS, so no node charged from
 * VDD swings with CLK
 XCKPC ckb CLK VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
-XCKPE ckb eni VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
-XCKNE ckb eni xc VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
+XCKPE ckb cke VDD VDD sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
+XCKNE ckb cke xc VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 XCKNC xc CLK VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
-* drives the sequencer's clock tree (tens of fF) with sub-ns edges
-XCKIP CLKG ckb VDD VDD sg13_hv_pmos w=2u l=0.6u ng=1 m=1
-XCKIN CLKG ckb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+* CLKG driver: a thin-oxide inverter on the sequencer's own rail VDDD, so it is off with the
+* flops asleep. It drives the nine flops' clock pins (about 30 fF) in 0.2 to 0.5 ns; the thick-
+* oxide inverter it replaces (2u/0.6u) took 5 ns to reach VDD/2 at ss_cold, a clock edge slow
+* enough to stop the transient inside the flops (doc/failures.md, F9). Asleep its NMOS gate
+* sits at VDD with VDDD pulled down: 0.13 um2 of gate, under 1 nA at ff_hot.
+XCKIP CLKG ckb VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XCKIN CLKG ckb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 *---- RST_N = EN and SG, SG's rise delayed ---------------------------------------
 * SG reaches the gate through an RC of about 0.1 us and two inverters: the flops leave reset
