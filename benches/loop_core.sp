@@ -1,7 +1,17 @@
 * loop_core: loop gain of the core loop, broken at VC one level up (inigap_brk's VCO/VCI),
 * by Middlebrook's double injection: a voltage run gives Tv = -v(VCO)/v(VCI), a current run
 * Ti = i(to VCO)/i(to VCI); T = (Tv Ti - 1)/(Tv + Ti + 2). Load {cload} of cap_cmim on VREF.
-* Prints pm_deg, ugf_khz, dc_gain_db and vref_v; refuses them off the working state.
+* T is the loop gain of a negative-feedback loop, so its phase at 10 Hz is near 0 deg. cph() is
+* continuous over the sweep; the whole turns at 10 Hz are taken off, so the phase is not folded.
+*   ugf_khz     where |T| crosses 0 dB for the last time in the sweep
+*   pm_deg      180 + the phase there; refused when |T| at 10 Hz is not above 0 dB, when |T| is
+*               still above 0 dB at 100 MHz (no last crossing in the sweep), when the phase at
+*               10 Hz is more than 90 deg from 0 (not negative feedback), or when the margin is
+*               outside 0..180 deg (an unstable loop gives a negative one)
+*   gm_db       minus |T| in dB where the phase first reaches -180 deg; a line says so when it does
+*               not within the sweep
+*   dc_gain_db  |T| at 10 Hz; vref_v the operating point's VREF
+* All are refused off the working state.
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
@@ -34,17 +44,50 @@ ac dec 40 10 100meg
 let ti = i(Vinj)/(1 - i(Vinj))
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
+* cph() starts from the principal value at 10 Hz; whole turns there are taken off
 let tph = 180/pi*cph(t)
-meas ac ugf when tdb=0
-meas ac phu find tph when tdb=0
+let ph = tph - 360*floor(tph[0]/360 + 0.5)
+let ph_lf = ph[0]
+let tdb_hf = tdb[length(tdb) - 1]
 meas ac dcg find tdb at=10
-let pm = 180 + phu - 360*floor((180 + phu)/360)
-let ugfk = ugf/1000
+* a last crossing that falls: above 0 dB at 10 Hz, below it at 100 MHz
+let has_ugf = (dcg gt 0) & (tdb_hf lt 0)
+let has_pc = vecmin(ph) le -180
+let pm_ok = 0
+if has_ugf
+  meas ac ugf when tdb=0 cross=last
+  meas ac phu find ph when tdb=0 cross=last
+  let ugfk = ugf/1000
+  let pm = 180 + phu
+  let pm_ok = (pm ge 0) & (pm le 180) & (abs(ph_lf) le 90)
+end
+if has_pc
+  meas ac fpc when ph=-180 cross=1
+  meas ac tpc find tdb when ph=-180 cross=1
+  let gm = -tpc
+end
 if $ok_op
   echo "vref_v = $vref_op"
   echo "dc_gain_db = $&dcg"
-  echo "ugf_khz = $&ugfk"
-  echo "pm_deg = $&pm"
+  if has_ugf
+    echo "ugf_khz = $&ugfk"
+    if pm_ok
+      echo "pm_deg = $&pm"
+    else
+      if abs(ph_lf) le 90
+        echo "loop_core: phase $&phu deg at the last 0 dB crossing, a margin outside 0..180 deg: pm_deg refused"
+      else
+        echo "loop_core: phase $&ph_lf deg at 10 Hz, not a negative-feedback loop gain: pm_deg refused"
+      end
+    end
+  else
+    echo "loop_core: loop gain $&dcg dB at 10 Hz and $&tdb_hf dB at 100 MHz: no falling 0 dB crossing in the sweep, ugf_khz and pm_deg refused"
+  end
+  if has_pc
+    echo "gm_db = $&gm"
+  else
+    echo "loop_core: the phase stays above -180 deg up to 100 MHz: no gain margin in the sweep"
+  end
 else
   echo "loop_core: not in its working state: figures refused"
 end
