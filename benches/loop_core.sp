@@ -28,6 +28,10 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 * the settled sequencer's outputs (PRE_DONE and READY_I high), driven at VDD
 VPD pre_done 0 {vdd}
 VRI ready_i 0 {vdd}
+* a first guess at the working state for the operating point (RV-15): without it ngspice's
+* gmin and source stepping can fail and its transient fallback may settle the core elsewhere;
+* the working-state checks below still judge the point that is found
+.nodeset v(xdut.vbg)=0.6 v(xdut.va)=0.34 v(xdut.vb)=0.34
 .control
 op
 let vref0 = v(vref)

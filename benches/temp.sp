@@ -10,6 +10,10 @@ XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd inigap_
 * the settled sequencer's outputs (PRE_DONE and READY_I high), driven at VDD
 VPD pre_done 0 {vdd}
 VRI ready_i 0 {vdd}
+* a first guess at the working state for the operating point (RV-15): without it ngspice's
+* gmin and source stepping can fail and its transient fallback may settle the core elsewhere;
+* the working-state checks below still judge the point that is found
+.nodeset v(xdut.vbg)=0.6 v(xdut.va)=0.34 v(xdut.vb)=0.34
 .control
 dc temp -40 125 5
 let vref = v(vref)

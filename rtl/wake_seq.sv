@@ -30,7 +30,7 @@
 // to (2+N) periods plus that window and sync1's resolution time. At the 4 MHz bench clock
 // (250 ns) and the defaults N_PRE = 16, N_READY = 32: PRE_DONE 4.25 to 4.5 us and READY_I
 // 8.25 to 8.5 us after RST_N rises. N_READY was 36 until the wake bench at ss_cold gave READY at
-// 10.6 us after EN (docs/failures.md, F13); 32 leaves 1.75 us of ready_margin at sf_hot.
+// 10.6 us after EN (doc/failures.md, F13); 32 leaves 1.75 us of ready_margin at sf_hot.
 // Flop count: 2 + clog2(N_READY) + 2 (nine at the defaults).
 
 `timescale 1ns/1ps

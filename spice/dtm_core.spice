@@ -13,7 +13,7 @@
 * --- driver and reference ---
 * driver: W/L 1/2 puts VC near 0.34 V at 1.25 uA, inside the OTA's output range at four corners;
 * at ff_hot VC sits 13 mV under the cascoded load's floor. L = 3 and 4 um cured that but raised
-* the TC at tt from 85 to 109 and 120 ppm/C, so L stays 2 um (docs/failures.md, F12)
+* the TC at tt from 85 to 109 and 120 ppm/C, so L stays 2 um (doc/failures.md, F12)
 XMDRV VG VC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
 * reference diode: the same 2u/10u unit as the mirror outputs (1:1), 20 um^2 for
 * sigma(VT) 0.5 mV; W/L 0.2 keeps it near moderate inversion (gm/I ~ 10) so VT mismatch

@@ -3,7 +3,7 @@
 * Tail 6x the core's IBP diode (about 1.5 uA). Compensation: Cc from OUT to VSS makes OUT the
 * loop's dominant pole. The plain 5T reached only 35 dB (the long NMOS load's gds at 0.35 V):
 * the VDS mismatch of its load then moved VA - VB by 2 mV over temperature, which reached Vref
-* as TC (docs/failures.md); the wide-swing cascode lifts the gain past 50 dB and holds both
+* as TC (doc/failures.md); the wide-swing cascode lifts the gain past 50 dB and holds both
 * load devices at the same VDS.
 .subckt err_ota VDDA VSS INP INM OUT IBP
 * tail: 6x the IBP diode (w 2u l 4u), as six parallel fingers; tail current needs no matching

@@ -103,7 +103,7 @@ XCKIN CLKG ckb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 *---- RST_N = EN and SG, SG's rise delayed ---------------------------------------
 * SG reaches the gate through an RC of about 0.1 us and two inverters: the flops leave reset
 * only once the detector has finished switching (a release during its snap stopped the
-* transient: docs/failures.md, F9), and a supply-good glitch shorter than that is ignored.
+* transient: doc/failures.md, F9), and a supply-good glitch shorter than that is ignored.
 * EN still clears RST_N at once (eni goes straight to the gate). 300 kOhm x 0.33 pF.
 XSGR SG sgr VSS rppd w=0.5u l=577u b=0
 XSGC sgr VSS cap_cmim w=15u l=15u
@@ -116,7 +116,7 @@ XRSP2 rsb sgd VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
 XRSN1 rsb eni rsx VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 XRSN2 rsx sgd VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 * output stage sized for a sub-ns edge into the ten flops' RESET_B (a slow release edge left the
-* flops between states, and the transient stalled there: docs/failures.md, F9)
+* flops between states, and the transient stalled there: doc/failures.md, F9)
 XRSIP RST_N rsb VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1 m=1
 XRSIN RST_N rsb VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
 

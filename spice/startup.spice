@@ -13,7 +13,7 @@ XMS2 X VSS VDDA VDDA sg13_lv_pmos w=0.3u l=30u ng=1 m=1
 * kick: NMOS follower lifts VC while VBG is low and is cut off (VGS < 0) once X falls, so it
 * leaves the core alone when started. Its current is limited by a long PMOS (a few uA), so VC
 * climbs on the OTA's 12 pF at about 0.3 V/us and meets VBG's rise near VC's working level
-* instead of overshooting it (a 0.6 V kick drove VBG to 1.0 V and rang, docs/failures.md)
+* instead of overshooting it (a 0.6 V kick drove VBG to 1.0 V and rang, doc/failures.md)
 XMKL nk VSS VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
 XMK nk X VC VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 * sleep clamp of VC: on while EN is low

@@ -60,7 +60,7 @@ build/signoff/inigap/spec/table.md.
 The project's own rows (design-review coverage) and their figures are in docs/review.md.
 
 Rows that miss, and everything not built yet, are in `signoff/pending` with their figures and
-reasons; design failures met on the way are in `docs/failures.md`; each design-review finding
+reasons; design failures met on the way are in `doc/failures.md`; each design-review finding
 and the row that covers it is in `docs/review.md`.
 
 ## Set-up and the two commands
