@@ -35,11 +35,11 @@ XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
 XL4 vref 0 cap_cmim w={wcl} l={wcl}
-* backward Euler (gear, order 1), a 3 ns longest step and 1 fF from every node to ground (a
+* backward Euler (gear, order 1), a 3 ns longest step and 2 fF from every node to ground (a
 * floor of wiring capacitance that every drawn node has): without them the kit's flops and the
-* stacked gates' inner nodes stopped the transient on 'timestep too small' at clock edges
-* (doc/failures.md, F9)
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=1e-15
+* stacked gates' inner nodes stopped the transient on 'timestep too small' at clock edges; 1 fF
+* still stopped the supply bench at fs_cold at the first gated clock edge (doc/failures.md, F9)
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15
 .control
 if vos ne 0
   alter @n.xdut.x1.xota.xm1.nsg13_lv_pmos[delvto] = $&vos

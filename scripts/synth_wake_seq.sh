@@ -18,21 +18,24 @@ for a in "$@"; do
 done
 N_PRE=${N_PRE:-16}
 N_READY=${N_READY:-32}
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[ -n "${PDK_ROOT:-}" ] || { echo "synth_wake_seq: PDK_ROOT is not set (the folder that holds ihp-sg13g2)" >&2; exit 2; }
 KIT_SPICE=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_LIB=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 rtl=rtl/wake_seq.sv
 ys=scripts/synth_wake_seq.ys
 out=spice/wake_seq.spice
-for f in "$rtl" "$ys" "$KIT_SPICE"; do
+for f in "$rtl" "$ys" "$KIT_SPICE" "$KIT_LIB"; do
     [ -f "$f" ] || { echo "synth_wake_seq: $f not found (run from the project root)" >&2; exit 2; }
 done
 [[ "$N_PRE" =~ ^[0-9]+$ && "$N_READY" =~ ^[0-9]+$ ]] || { echo "synth_wake_seq: N_PRE and N_READY must be integers" >&2; exit 2; }
 
 root=$(pwd)
 dir=${SYNTH_DIR:-}
-[ -n "$dir" ] || dir=$(mktemp -d /tmp/synth_wake_seq.XXXXXX)
+[ -n "$dir" ] || dir=$(mktemp -d "${TMPDIR:-/tmp}/synth_wake_seq.XXXXXX")
 mkdir -p "$dir"
+# the Liberty that scripts/synth_wake_seq.ys reads from its working directory
+ln -sf "$KIT_LIB" "$dir/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # abc hangs with a long TMPDIR.
 (cd "$dir" && TMPDIR=/tmp timeout 600 yosys -q -l yosys.log -p \

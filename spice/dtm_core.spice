@@ -15,9 +15,9 @@
 * at ff_hot VC sits 13 mV under the cascoded load's floor. L = 3 and 4 um cured that but raised
 * the TC at tt from 85 to 109 and 120 ppm/C, so L stays 2 um (doc/failures.md, F12)
 XMDRV VG VC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
-* reference diode: the same 2u/10u unit as the mirror outputs (1:1), 20 um^2 for
-* sigma(VT) 0.5 mV; W/L 0.2 keeps it near moderate inversion (gm/I ~ 10) so VT mismatch
-* reaches the current weakly, at a VSG of about 0.55 V
+* reference diode: the same 1.5u/3u unit as the mirror outputs (1:1), 4.5 um^2, so sigma(VT)
+* is about 1 mV by the kit's 2.2 mV*um; W/L 0.5 at 1.25 uA keeps it near moderate inversion,
+* at a VSG of about 0.59 V at tt, 1.2 V (VG 0.608 V in loop_buf's operating point)
 XMREF VG VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
 
 * --- three matched cascoded mirror outputs, each its own instance ---
@@ -46,14 +46,15 @@ XQ2_7 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 XQ2_8 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 
 * --- bias branch (DR-2): 0.25 uA each, all from the core's own current ---
-* W/L 1/25 of the unit gives I/5 = 0.25 uA; bias currents need no matching
+* W/L 0.3/3, a fifth of the unit's 0.5, gives I/5 = 0.25 uA; bias currents need no matching
 XMBS nbias VG VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
 XMNB nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 * OTA tail reference: NMOS sinks 0.25 uA from a PMOS diode at IBP (the OTA tail is 6x it)
 XMNP IBP nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPB IBP IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=1
-* cascode bias: a PMOS diode at 20x the cascodes' current density puts VCAS about
-* 0.15 V below what the cascodes need, which is the mirror outputs' VSD
+* cascode bias: a PMOS diode at 8x the cascodes' current density (0.25 uA in W/L 0.05 against
+* 1.25 uA in W/L 2) puts VCAS about 0.15 V below what the cascodes need, which is the
+* mirror outputs' VSD
 XMNC VCAS nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPC VCAS VCAS VDDA VDDA sg13_lv_pmos w=0.5u l=10u ng=1 m=1
 * buffer bias: 0.25 uA sourced into IBN (the buffer's NMOS diode sits near 0.4 V)

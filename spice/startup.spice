@@ -12,14 +12,16 @@ XMS1 X VBG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=1
 XMS2 X VSS VDDA VDDA sg13_lv_pmos w=0.3u l=30u ng=1 m=1
 * kick: NMOS follower lifts VC while VBG is low and is cut off (VGS < 0) once X falls, so it
 * leaves the core alone when started. Its current is limited by a long PMOS (a few uA), so VC
-* climbs on the OTA's 12 pF at about 0.3 V/us and meets VBG's rise near VC's working level
+* climbs on the OTA's 8 pF at about 0.3 V/us and meets VBG's rise near VC's working level
 * instead of overshooting it (a 0.6 V kick drove VBG to 1.0 V and rang, doc/failures.md)
 XMKL nk VSS VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
 XMK nk X VC VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 * sleep clamp of VC: on while EN is low
 XMD VC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-* precharge source: 7x the core's 0.25 uA IBN copy (w 0.4u l 10u), 1.75 uA, into BOOST
-* through an NMOS switch on PRE; BOOST sits near 0.4 V so the switch has 0.8 V of drive
+* precharge source: 7x the core's 0.25 uA IBN copy (XMIBN, w 0.3u l 3u), 1.75 uA, into BOOST
+* through an NMOS switch on PRE; BOOST sits near 0.4 V so the switch has 0.8 V of drive at tt.
+* At ss_cold it passes 1.12 uA, not 2.14 uA: with PRE at 1.08 V it works as a source follower
+* there (review item RV-12, open; doc/design_review.rst)
 XMBST nbst VG VDDA VDDA sg13_lv_pmos w=2.1u l=3u ng=1 m=1
 XMSW nbst PRE BOOST VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends startup
