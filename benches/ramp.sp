@@ -1,13 +1,17 @@
 * ramp: start-up under a supply ramp from 0 V over {tramp}, EN tied high (to VDD), bench clock
-* running at VDD swing, from a discharged state. Final = mean VREF over the last 1 us.
+* running at VDD swing, from a discharged state. The run lasts 45 us after the ramp: the
+* supply-good detector's slope term holds the sequencer in reset until the supply has stopped
+* rising (9 to 36 us after it, by corner), and READY follows 8.5 us later. Final = mean VREF
+* over the last 1 us.
 *   vref_v           VREF 20 us after the ramp ends
-*   ready_margin_us  READY rise less the last exit of VREF from final +- 1 mV; vref_v is
-*                    refused when it is negative (READY before the settled output) or when
-*                    READY never rises (design review DR-8, second review case 3)
+*   ready_margin_us  READY's first rise less the last exit of VREF from final +- 1 mV; vref_v
+*                    is refused when it is negative (READY before the settled output) or when
+*                    READY never rises (design review DR-8, second review case 3). The first
+*                    rise, not the last: a short early READY pulse fails too
 * Brown-out (vdip > 0): once the macro is awake with READY set (at 14 us after a ramp of tramp
 * = 1 us), VDD falls to vdip in 1 us, stays there 2 us and comes back in 1 us (at 18 us); the
-* figures then belong to the return: READY's last rise against VREF's last exit, and vref_v 20
-* us after the return. A sequencer that keeps its state through the dip raises READY with the
+* figures then belong to the return: READY's first rise after the dip begins against VREF's
+* last exit, and vref_v 20 us after the return. A sequencer that keeps its state through the dip raises READY with the
 * supply, before the core has settled again, and vref_v is refused (DR-8).
 * vos (V) shifts the threshold of the OTA's INP device (the +-3 sigma offset runs).
 .include spice/inigap.spice
@@ -45,14 +49,17 @@ if vos ne 0
   alter @n.xdut.x1.xota.xm1.nsg13_lv_pmos[delvto] = $&vos
 end
 save vref ready vdd
-let tstop = tret + 20u
+let tstop = tret + 45u
+let t20 = tret + 20u
+let tfrom = 15u * (vdip gt 0)
 tran 1n $&tstop 0 3n
 let half = vddv/2
 let tf0 = tstop - 1u
 meas tran vfin avg v(vref) from=$&tf0 to=$&tstop
+meas tran v20 find v(vref) at=$&t20
 let err = abs(v(vref) - vfin)
 meas tran tlast when err=1m cross=last
-meas tran tready when v(ready)=$&half rise=last
+meas tran tready when v(ready)=$&half rise=1 from=$&tfrom
 let margin = (tready - tlast)*1e6
 let t_ready = tready*1e6
 let t_settle = tlast*1e6
@@ -60,7 +67,7 @@ echo "t_settle_us = $&t_settle"
 echo "t_ready_us = $&t_ready"
 echo "ready_margin_us = $&margin"
 if margin ge 0
-  echo "vref_v = $&vfin"
+  echo "vref_v = $&v20"
 else
   echo "ramp: READY $&margin us before VREF settled: vref_v refused"
 end

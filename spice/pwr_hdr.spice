@@ -207,7 +207,36 @@ XDZK z st VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 XDZK2 z pkb VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 XDI1P sgb z VDDA VDDA sg13_hv_pmos w=0.3u l=1u ng=1 m=1
 XDI1N sgb z VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
-XDI2P SG sgb VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1
+* SG = NOR(sgb, hold): good on the level above and, until READY_I is set, not rising (below)
+XDI2P sgm sgb VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
+XDI2Q SG hold sgm VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
 XDI2N SG sgb VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
+XDI2M SG hold VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
+*---- slope term: hold SG low while VDD still rises (issue 2's 100 us ramp) ------------
+* While VDD rises at S, VREF sits above its settled value (about +5.8 mV at 12 mV/us at tt:
+* the buffer's Miller capacitor and the core follow the supply), so READY must wait until the
+* supply has stopped rising, whatever the level above (doc/failures.md, F11).
+* XSLX, a PMOS diode from VDD over XSLC (4 pF to VSS), carries C*S while VDD rises; XSLY copies
+* it into rr against XSLN's sink I (the reference's current, gate n1): rr is high while
+* C*S > I, so the rate threshold is S_th = I/C, about 2.4 to 6 mV/us over the corners, under
+* the 11 to 13 mV/us of a 100 us ramp. When the supply stops, XSLX's current decays as about
+* C*n*UT/t, so hold ends n*UT/S_th later (9 us at tt; scratch decks, pwr_hdr alone).
+* hold = rr and not READY_I: once READY is set, a supply step no longer touches SG, so READY
+* never drops on supply noise; a real fall of the supply still clears it through the level.
+* All on VDD are thick-oxide PMOS in weak inversion at tens of nA; asleep VDD stands still, so
+* XSLX and XSLY carry only leakage, and XSLK holds rr at VSS while EN is low.
+XSLX sx sx VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
+XSLC sx VSS cap_cmim w=52u l=52u
+XSLY rr sx VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
+* sink: XDNB's size, so it sinks one I
+XSLN rr n1 VSS VSS sg13_hv_nmos w=2u l=2u ng=4 m=1
+XSLK rr ENB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
+XSIP rrb rr VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1
+XSIN rrb rr VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
+* hold = NOR(rrb, READY_I)
+XSHP hm rrb VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
+XSHQ hold READY_I hm VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
+XSHN hold rrb VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
+XSHM hold READY_I VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
 
 .ends pwr_hdr

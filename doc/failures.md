@@ -85,16 +85,26 @@ block named, run with the kit's models at tt).
   supply; trap integration stopped too. It went away when all flops sat on the ideal supply, or
   when an ideal source drove their RESET_B: it needs the solved VDDD rail and the driven RST_N
   together. A smooth (tanh) clock with no breakpoints stopped sooner.
-- Fix: gear integration of order 1 (backward Euler, maxord=1), with reltol 1e-4, abstol 1e-11,
-  a 1 ns maximum step and time points every 0.25 ns through each clock edge. The isolated deck
-  then ran through; on the macro (signoff sim with maxord=1, 2026-12-25) the 1 us ramp at
-  ss_cold, the brown-out to 0.6 V and the rewake after 10 us at tt, which had stopped, ran to
-  the end, and the wake-up at tt gave the same figures as order 2 within 5 ns (t_settle 6.308
-  against 6.303 us, t_ready 8.854 us both). The cause inside the models is not known.
-- Then a 100 us ramp at tt still stopped, at 72 us (VDD 0.86 V), 10 ns after a clock edge: at
-  that supply the flops switch later than the 7 ns of fine time points after each edge. The
-  ramp bench's clock now has points every 0.25 ns to 3 ns and every 0.5 ns to 16 ns after each
-  edge; the isolated deck then ran a 100 us ramp through (scratch deck, 2026-12-25).
+- First fix (commit 7998687): gear integration of order 1 (backward Euler, maxord=1), reltol
+  1e-4, abstol 1e-11, a 1 ns longest step and time points every 0.25 ns through each clock
+  edge (every 0.5 ns to 16 ns after it in the ramp bench). The runs went through, but the dense
+  time points made each step cost five: a 100 us ramp took about 40 minutes at tt, and the
+  whole CI 101 minutes (review item RV-1).
+- Causes found since (scratch decks of the wake, supply and ramp benches, 2026-12-25 and -26):
+  the stops sat at clock edges. With a longest step of 10 ns the run always stopped at an edge;
+  at ss_cold it stopped 5 ns after an edge because the thick-oxide CLKG driver gave a 5 ns edge
+  into the flops; the brown-out at tt stopped at 4.85 us until every node had a floor of
+  capacitance to ground; and the supply bench at fs_cold stopped with a 1 fF floor at the first
+  clock edge after RST_N rose (time 1.60038 us: 2 fF, 5 fF, abstol 1e-12, a 1 ns longest step
+  and maxord 2 each went past that edge; 2 fF and 5 fF ran the whole bench, in 318 and 441 s).
+- Fix now: the sequencer's clock is gated (it runs only while RST_N is high and READY_I low) and
+  driven by a thin-oxide inverter on VDDD; the benches' CLK and EN come from plain pulse
+  sources through 1 kOhm; backward Euler with reltol 1e-4, abstol 1e-11, a 3 ns longest step
+  and 2 fF from every node to ground (cshunt, a floor of wiring capacitance), and no dense time
+  points. The wake-up at tt took 229 s (was about 9 minutes) with the same figures (t_settle
+  6.29 us, t_ready 8.85 us), and a 100 us ramp at tt 421 s (was about 40 minutes). The cause
+  inside the models is still not known, so each new corner or bench may meet it again: a stop
+  is a failed run, never a pass.
 - Also kept: the flops' release follows the supply-good detector's snap by about 0.1 us (an RC
   and two inverters between SG and the RST_N gate, which also filters SG glitches), since the
   stop first sat exactly at the snap.
@@ -106,7 +116,7 @@ block named, run with the kit's models at tt).
   (2.910000e-05), a hair past the transient's last point.
 - Fix: READY is sampled 10 ns before the end.
 
-## F11. On a 100 us ramp at fs_cold READY rose before VREF had settled (open)
+## F11. On a 100 us ramp READY rose before VREF had settled
 - Seen: the CI run (2026-12-25), ramp bench at fs_cold (1.32 V, -40 C), ramp of 100 us: READY
   at 84.1 us, VREF within 1 mV of its final value only from 100.4 us: ready_margin -16.3 us,
   and vref_v refused. At ss_cold (1.08 V) the same ramp gave +2.97 us.
@@ -119,9 +129,26 @@ block named, run with the kit's models at tt).
   the hot corners the detector's threshold is low (0.553 V of VDDA at ff_hot, 0.596 V at
   sf_hot), so the sequencer starts counting while the supply is far from its final value: the
   replica follows the OTA's headroom, which is small when hot, but not the line regulation.
-- Fix: not yet. Either VREF's supply dependence must fall well below 1 mV over the range (the
-  core loop's gain, DR-3) or READY must wait for the supply to stop rising; both are the next
-  issue's.
+- Cause, found since (scratch decks at tt: the settled macro with VDD ramped from 1.0 to 1.2 V
+  at 12 mV/us, and DC sweeps of VDD): while the supply rises VREF sits about +5.8 mV above its
+  settled value, +4.6 mV of it from the buffer (its 6 pF Miller capacitor needs C dVDD/dt,
+  about 72 nA, through the first stage) and +1.1 to 1.9 mV from the core (the OTA's 8 pF must
+  follow VC, which moves with the driver's VDS). That error goes within 1 us of the ramp's end
+  at every corner, so no threshold on the supply's level can order READY after VREF on a 100 us
+  ramp. The level matters as well: at tt VREF is 0.51 mV low at 1.08 V and 1.14 mV low at
+  1.0 V against 1.2 V. An independent review of a proposal that only raised the detector's
+  threshold and flattened the line regulation computed margins of -12 to -30 us with it
+  (doc/design_review.rst, AR-1).
+- Fix: a slope term in the supply-good detector (pwr_hdr): SG is held low while VDD rises faster
+  than I/C (2.4 to 6 mV/us over the corners), until READY_I is set, and RST_N is released only
+  after the supply has stopped rising. The ramp bench now runs 45 us past the ramp (READY comes
+  8.5 us after the hold ends, which is 9 to 36 us after the ramp by corner) and takes READY's
+  first rise. Scratch run of the ramp bench at tt (2026-12-26): 100 us ramp, READY at 117.1 us,
+  2.57 us after VREF settled (114.5 us, after the boost's release), vref 0.5995 V; 1 us ramp,
+  margin 2.56 us; brown-out to 0.6 V, margin 2.56 us. The change was reviewed before it was
+  built (doc/design_review.rst, SL rows). Ramps slower than the threshold rate are still timed
+  by the level detector alone, whose threshold is under the regulating supply when hot (RV-9):
+  the next issue's.
 
 ## F12. The error OTA's output sat below its load's range at ff_hot (open)
 - Seen: the CI run (2026-12-25): op.m_ota_out_lo_v -3 to -13 mV at ff_hot (27 C, 1.08 to
@@ -142,3 +169,20 @@ block named, run with the kit's models at tt).
   releases about three clock cycles later.
 - Fix: N_READY = 32 (the sequencer has nine flops now). Header A also went from 60 to 72 um
   (hdr_a_drop was 10.7 mV at fs_cold, 1.08 V; now 8.9 mV, signoff sim op at fs_cold).
+
+## F14. Operating points only from ngspice's transient fallback, and that fallback stopped
+- Seen: the CI run of commit 984c3df (2026-12-25): loop_buf at ss_cold with 20 pF stopped with
+  'Transient op failed, timestep too small' (its gmin and source stepping had failed first), so
+  pm_buf had no figure there and the planted fault rv10_buf_cc_tenth could not be judged;
+  signoff noted temp, supply, wake, psrr, loop_core, loop_buf and rewake as converged only by
+  the transient fallback (review item RV-15). Scratch runs of the same decks: at the cold
+  corners every loop_buf point fell to the fallback; which extra guess made the stepping
+  converge changed from one node group to the next, so the point was on a knife's edge.
+- Fix: the .op, .dc and .ac benches guess the core's and the buffer's inner nodes (VBG, VA,
+  VB, VG, IBP, IBN, N1, ND, NZ, relative to VDD) and put 1 TOhm from every node to ground
+  (rshunt; 1 pA per volt, VREF moves by under 10 uV at tt); the transient benches guess the
+  power-down state (switched rails and RST_N at VSS, ENB at VDD). Scratch runs: all 30
+  loop_buf points converged directly; over op, temp, psrr, loop_core and loop_buf at their
+  corners (signoff sim, about 100 runs) two fell back with the VBG guess alone and none with the
+  full guess (op at tt sample 40, temp at ss_cold 1.2 V, run again alone); the supply bench's
+  starting point at ss_cold converged directly.
