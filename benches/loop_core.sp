@@ -29,14 +29,15 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 VPD pre_done 0 {vdd}
 VRI ready_i 0 {vdd}
 * a first guess at the working state for the operating point (RV-15): the core's and the
-* buffer's inner nodes, and a 1 TOhm floor from every node to ground (1 pA per volt, like a
-* junction's leakage; it moves VREF by under 10 uV at tt). With VBG, VA and VB guessed alone the
-* operating point still fell to ngspice's transient fallback at the cold corners, and that
-* fallback stopped on 'timestep too small' at ss_cold with 20 pF (doc/failures.md, F14). The
-* working-state checks below still judge the point that is found
+* buffer's inner nodes and the slope term's (sx, rr), and a 1 TOhm floor from every node to
+* ground (1 pA per volt, like a junction's leakage; it moves VREF by under 10 uV at tt). With
+* VBG, VA and VB guessed alone the operating point still fell to ngspice's transient fallback
+* at the cold corners, and that fallback stopped on 'timestep too small' at ss_cold with 20 pF
+* (doc/failures.md, F14). The working-state checks below still judge the point that is found
 .nodeset v(xdut.vbg)=0.6 v(xdut.va)=0.34 v(xdut.vb)=0.34
 .nodeset v(xdut.vg)={vdd-0.6} v(xdut.ibp)={vdd-0.47} v(xdut.ibn)=0.32
 .nodeset v(xdut.xbuf.n1)={vdd-0.33} v(xdut.xbuf.nd)={vdd-0.33} v(xdut.xbuf.nz)={vdd-0.33}
+.nodeset v(xdut.xpwr.sx)={vdd} v(xdut.xpwr.rr)=0
 .options rshunt=1e12
 .control
 op

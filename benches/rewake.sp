@@ -28,11 +28,16 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 * rails, the sequencer's reset and its rail at VSS, ENB at VDD; without it the point at ss_cold
 * came only from ngspice's transient fallback
 .nodeset v(xdut.x1.vdda)=0 v(xdut.x1.vddb)=0 v(xdut.vddd)=0 v(xdut.x1.enb)={vdd} v(xdut.rst_n)=0
+.nodeset v(xdut.x1.xpwr.sx)={vdd} v(xdut.x1.xpwr.rr)=0
 * backward Euler (gear, order 1), a 3 ns longest step and 2 fF from every node to ground (a
 * floor of wiring capacitance that every drawn node has): without them the kit's flops and the
 * stacked gates' inner nodes stopped the transient on 'timestep too small' at clock edges; 1 fF
-* still stopped the supply bench at fs_cold at the first gated clock edge (doc/failures.md, F9)
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15
+* still stopped the supply bench at fs_cold at the first gated clock edge (doc/failures.md, F9).
+* Also 1 TOhm from every node to ground (1 pA per volt, like a junction's leakage): the slope
+* term's diode node has no other DC current, so without it the starting point fell to
+* ngspice's transient fallback, which ramps the supply and left that node as after a power-up
+* (10 nA more in idd_pd at ss_cold for the whole run; F14)
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
 save vref ready
 tran 1n $&tend 0 3n

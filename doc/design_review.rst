@@ -1,58 +1,496 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-Four cases came from a second reading of the plan and the specification, with nothing
-simulated. Each held for the plan as it then stood. Below, each is put briefly in the
-project's own words, with what the design now does about it and the row that shows it; the
-review table (docs/review.md) carries the latest figures and the runs that made them.
+The project's own review table: each finding of each review, the case that fails without its
+fix, its severity, the fix (or the reason there is none yet), the bench row, printed figure or
+planted fault that covers it, and its latest result with the run that made it.
 
-1. A short sleep left the sequencer's state behind
---------------------------------------------------
+Runs named below:
 
-Held. The plan discharged VOUT but not the sequencer's rail, and released the sequencer's reset
-only from the detector. After a short sleep the flops could keep PRE_DONE and READY_I, so READY
-would rise with EN while VREF was still low, and the buffer would get no boost.
+- **CI-B**: ``.ci/run`` (``make check``, ``signoff run signoff/inigap.toml``) on a clean clone of
+  commit 24f2bba, 2026-12-26, 8 cores, empty HOME; wall time @CITIME@. Later commits changed
+  only this table, doc/failures.md, signoff/pending and the README.
+- **CI-A**: the clean-clone run of commit 7998687, 2026-12-25 (the first landing), for figures
+  not run again since.
+- **scratch**: a deck run by hand with the kit's corner models, named where it is used.
 
-Now: RST_N is EN and supply-good, so it falls with EN at once and clears the flops
-asynchronously; header D opens and a pull-down empties VDDD while EN is low. The rewake bench
-wakes the macro, puts it to sleep for 100 ns (typical and the two cold corners, where the rail
-leaks least) or 1 and 10 us (typical), wakes it again and judges the second wake-up (rows rewake_order, rewake_time, rewake_order_long). Sleeps
-of 1 ms were not simulated: see docs/review.md.
+Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_hot (1.08 V,
+125 C), fs_cold (1.32 V, -40 C). Severity: *blocks* (a locked row or the landing fails),
+*degrades* (a margin or a project row), *note*.
 
-2. A start-up that lets go on VA cannot tell the working state from the false one
------------------------------------------------------------------------------------
+Review of the plan (DR-1 to DR-11)
+----------------------------------
 
-Held. In the false state VA equals VB with the DTMOSTs nearly off, and a working VA runs from
-about 0.43 V cold to 0.17 V hot, so no threshold on VA separates the two states at every corner
-once the OTA's offset is counted.
+One reading of the architecture before any circuit existed (the plan's own review). Each fix
+was built as the plan says unless a line says otherwise.
 
-Now: the start-up senses VBG, which is about 0.6 V when the core works at any temperature and
-well below it in the false state. The wake and ramp benches take a shift of the OTA input
-device's threshold (+-1.5 mV, about 3 sigma of the pair) and run it at ss_cold and fs_cold
-(rows wake_vos and ramp_vos).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 22 7 18 15 25
 
-3. On a slow supply ramp READY could rise before the core regulates
---------------------------------------------------------------------
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - DR-1
+     - the 5T OTA's output cannot reach the mirror gate
+     - a PMOS-input 5T output stays near 0.74 V against 0.85 V needed at tt, 1.32 V
+     - blocks
+     - NMOS driver into a diode-connected PMOS reference; cascoded OTA load
+     - ota_out (op.m_ota_out_lo_v >= 0), vref, tc
+     - ota_out @OTAOUT@ (CI-B); open at ff_hot, F12
+   * - DR-2
+     - biases with no source
+     - VCAS, IBP and IBN had no circuit
+     - blocks
+     - a 0.25 uA bias branch in dtm_core
+     - the op bench's mirror, cascode and driver margins
+     - all positive at every corner (CI-A: mirror >= 0.106 V, cascode >= 0.106 V, driver >= 0.336 V)
+   * - DR-3
+     - the OTA's gain left out of the supply budgets
+     - 40 to 46 dB of loop gain leaves 26 to 32 dB of supply rejection
+     - blocks
+     - diode reference on VDDA, cascoded VBG branch
+     - psrr; loop_core prints the DC gain
+     - psrr @PSRR@ (CI-B); open at ff_hot (RV-2, RV-13)
+   * - DR-4
+     - VA too high for the OTA's tail cold
+     - VA 0.48 to 0.52 V at -40 C in the plan
+     - blocks
+     - VA 0.336 V at 27 C (wide, low-density DTMOSTs)
+     - ota_tail
+     - @OTATAIL@ (CI-B)
+   * - DR-5
+     - no tail headroom in the buffer's NMOS pair cold
+     - 50 to 100 mV left for the tail at ss_cold
+     - degrades
+     - pair in deep weak inversion, W/L 50
+     - buf_tail
+     - @BUFTAIL@ (CI-B)
+   * - DR-6
+     - 3% Vref spread out of reach
+     - lv PMOS corners move VA by about 40 mV
+     - blocks
+     - measure one DTMOST at five corners (dtmost bench); the 5% row kept
+     - dtmost bench; vref
+     - confirmed: VA at 27 C tt 0.3365, ss_cold 0.3754, ff_hot 0.2959, sf_hot 0.3162, fs_cold
+       0.3559 V (-41 to +39 mV, CI-A and CI-B alike); vref @VREF@ (CI-B), open (F8, RV-5)
+   * - DR-7
+     - a powered sequencer breaks the power-down row
+     - about 1 uA of clocked flops against 100 nA
+     - blocks
+     - sequencer on VDDD behind header D, clamped while EN is low; clock gated
+     - idd_pd with CLK running; fault dr7_header_d_on
+     - idd_pd @IDDPD@ (CI-B); fault @F_DR7@
+   * - DR-8
+     - no power-on reset for the sequencer
+     - on a supply ramp the flops come up in any state
+     - blocks
+     - supply-good detector into RST_N (level, and since 24f2bba a slope term)
+     - ramp_start, ramp_order, brownout_order, brownout_vref; fault dr8_no_detector
+     - ramp_order @RAMPORDER@; brownout_order @BOORDER@; brownout_vref @BOVREF@ (CI-B); fault
+       @F_DR8@
+   * - DR-9
+     - headers come on before PRE
+     - the output PMOS drives 10 pF toward VDDB at wake
+     - degrades
+     - PMOS gates parked at their rail; PARKB delay
+     - vout_peak (project limit 0.65 V)
+     - @VOUTPEAK@ (CI-B); open: the Miller capacitor couples the parked gate's rise into VOUT and
+       VBG overshoots as the start-up lets go
+   * - DR-10
+     - the precharge had no source; clamping VG stops the core
+     - a held VG cannot settle
+     - blocks
+     - both buffer stages boosted by the same factor on PRE; VG never clamped
+     - pm_buf, pm_buf_boost
+     - pm_buf @PMBUF@, pm_buf_boost @PMBOOST@, pm_core @PMCORE@ (CI-B)
+   * - DR-11
+     - the wake-up timeline did not add up at the slowest corner
+     - 9.5 to 10.5 us at sf_hot against READY at 9 us
+     - blocks
+     - N_PRE 16 and N_READY 32 from the slowest measured corner
+     - wake, ready_order, ready_time
+     - wake @WAKE@; ready_order @RORDER@; ready_time @RTIME@ (CI-B)
 
-Held. A detector that releases when the logic rail is up (about 0.7 V) lets READY follow while
-VDD is still far below what the VBG branch and the OTA need, and the ramp row judged only the
-final VREF.
+Second review of the plan (R2-1 to R2-4)
+----------------------------------------
 
-Now: the supply-good detector sits on VDDA (powered only while EN is high) and compares VDDA
-with a replica of the OTA's tightest path (DTMOST, input pair, tail), so its threshold follows
-what the core needs. The ramp bench refuses vref_v when READY rises before VREF has settled
-(rows ramp_start and ramp_order), and a brown-out mode of the same bench drops the supply with
-READY set and judges the return (rows brownout_order and brownout_vref, and the planted fault
-that removes the detector). On ramps of 1 us READY now waits for the settled output at every
-corner; on ramps of 100 us it still rises while VREF is following the rising supply by more than
-1 mV (docs/failures.md, F11), so the case stays open on the pending list.
+Four cases from a second reading of the plan, with nothing simulated; each held for the plan as
+it then stood.
 
-4. With too little VA the DTMOST pair stops being PTAT when hot
----------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 22 7 20 13 20
 
-Held as a budget rule. The pair's difference loses UT ln(1 + 7 exp(-VA/UT)) once VA nears a
-few UT, which at 125 C and fast PMOS would use up most of the TC budget.
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - R2-1
+     - a short sleep keeps the sequencer's state
+     - after 100 ns of sleep the flops keep PRE_DONE and READY_I, so READY rises with EN
+     - blocks
+     - RST_N = EN and SG, cleared with EN; VDDD pulled down asleep
+     - rewake_order, rewake_time (100 ns: tt, ss_cold, fs_cold), rewake_order_long (1, 10 us at
+       tt)
+     - rewake_order @REWAKE@; rewake_time @REWAKET@; rewake_order_long @REWAKEL@ (CI-B). Sleeps
+       of 1 ms: not run (pending, rewake_1ms)
+   * - R2-2
+     - a start-up that lets go on VA cannot tell the working state from the false one
+     - VA runs from 0.43 V cold to 0.17 V hot; no threshold separates the states
+     - blocks
+     - the start-up senses VBG
+     - wake_vos, ramp_vos (+-1.5 mV on the OTA's input device, ss_cold and fs_cold)
+     - wake_vos @WAKEVOS@; ramp_vos @RAMPVOS@ (CI-B); the start-up let go into the working
+       state in every run
+   * - R2-3
+     - READY before regulation on a slow ramp
+     - a detector on the logic rail releases near 0.7 V
+     - blocks
+     - level detector on VDDA (replica of the OTA path) and, since 24f2bba, the slope term
+       (SL rows)
+     - ramp_order (1 and 100 us)
+     - as DR-8
+   * - R2-4
+     - the DTMOST pair is not PTAT when hot
+     - with too little VA the pair's difference loses UT ln(1 + 7 exp(-VA/UT))
+     - degrades
+     - VA floor of 0.20 V at ff_hot 125 C
+     - va_floor; junction
+     - va_floor @VAFLOOR@ (CI-B)
 
-Now: the core was sized to a VA floor: 0.336 V at 27 C typical, and 0.255 V at 125 C at ff
-(dtmost bench), above the 0.20 V floor; the row va_floor keeps it at every corner, and the
-junction bench prints the junction's share of the drain current.
+Review of the first landing (RV-1 to RV-15)
+-------------------------------------------
+
+The review of the built macro (commit 5a6917c). Items that belong to the corners-and-layout
+issue are listed with their state; the repairs made so far are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 20 7 22 12 16
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - RV-1
+     - CI time
+     - 101 min on 8 cores (CI-A); 170 min with shared cores
+     - blocks
+     - gated sequencer clock, plain pulse sources, no dense time points (F9); faults aimed at
+       short benches
+     - the clean-clone run's wall time
+     - CI-B: @CITIME@
+   * - RV-2
+     - low core loop gain sets line regulation
+     - 46 dB at tt, 21.7 dB at ff_hot; READY 17 to 47 us before VREF on 100 us ramps
+     - blocks
+     - open (corners issue) for the gain; the 100 us ramp's ordering is now the slope term's
+       (F11): the dominant error on a ramp is dynamic, not the DC gain (AR-1)
+     - psrr, ramp_order
+     - as DR-3 and DR-8
+   * - RV-3
+     - mismatch 3.12%, led by the mirror
+     - mirror and cascodes off: 1.45%
+     - blocks
+     - open (corners issue)
+     - mismatch
+     - @MISMATCH@ (CI-B)
+   * - RV-4
+     - a size comment the netlist contradicts
+     - XMREF's comment said 2u/10u, 20 um^2
+     - note
+     - comments read against every device in dtm_core and startup (XMREF, XMBS, XMPC, the
+       start-up's capacitor and boost copy)
+     - reading
+     - mended in b03c662
+   * - RV-5
+     - Vref's process spread
+     - 0.557 to 0.642 V
+     - blocks
+     - open (corners issue: find the NMOS term, three recorded attempts)
+     - vref
+     - as DR-6
+   * - RV-6
+     - a scratch deck with a machine path; the synthesis scripts' Liberty path
+     - benches/vref_buf_unit.sp; synth_wake_seq.ys and .sh
+     - note
+     - the deck removed; the scripts take the kit from PDK_ROOT and stop when it is unset
+     - make netlist (regenerated spice/wake_seq.spice unchanged, 2026-12-26)
+     - mended in b03c662
+   * - RV-7
+     - two documents folders
+     - doc/ and docs/
+     - note
+     - docs/review.md folded into this table; failures moved to doc/failures.md; docs/ removed
+     - reading
+     - mended
+   * - RV-8
+     - ideal bench sources on the pins
+     - the ramp bench's clock straight on CLK
+     - note
+     - CLK and EN through 1 kOhm with 1 ns edges in every transient bench
+     - the benches
+     - mended in 9f4a42a
+   * - RV-9
+     - the supply-good replica leaves out the VBG branch
+     - SG high down to VDDA 0.54 V at ff_hot
+     - blocks
+     - open (corners issue); the slope term does not answer brown-outs or slow ramps
+     - brownout rows (tt only so far)
+     - as DR-8
+   * - RV-10
+     - phase margins that cannot fail
+     - a folded phase printed 340 deg for -200 deg
+     - blocks
+     - phase against its 10 Hz value with no wrap, last 0 dB crossing, pm refused outside 0..180
+       deg, gain margin printed; fault rv10_buf_cc_tenth (Miller capacitor a tenth of its area)
+     - pm_core, pm_buf, pm_buf_boost; the fault
+     - fault @F_RV10@ (CI-B); scratch at tt: with the fault pm_buf 22.4 deg at 10 pF, 17.6 deg at
+       20 pF
+   * - RV-11
+     - headroom rows only at 27 C
+     - ota_out -0.082 V at ff_hot 125 C
+     - degrades
+     - open (corners issue)
+     - ota_tail, buf_tail, vbg_stack, ota_out, hdr_a_drop
+     - not yet run at the corners' temperatures
+   * - RV-12
+     - the boost switch works as a source follower at ss_cold
+     - 1.12 uA instead of 2.14 uA
+     - degrades
+     - open (corners issue); the start-up's comment now says so
+     - pm_buf_boost
+     - as DR-10
+   * - RV-13
+     - line regulation worst hot
+     - 4.9 mV over 1.08 to 1.32 V at ff_hot 125 C
+     - degrades
+     - open (corners issue)
+     - psrr, ramp rows
+     - as DR-3
+   * - RV-14
+     - the end of the boost costs most of the wake-up
+     - VREF jumps 37 mV as PRE falls at tt
+     - degrades
+     - open (corners issue)
+     - wake, wake_typ
+     - as DR-11
+   * - RV-15
+     - operating points only from the transient fallback
+     - loop_buf at ss_cold 20 pF: the fallback itself stopped (F14)
+     - blocks
+     - guesses of the core's and buffer's nodes and a 1 TOhm node floor in the .op/.ac benches;
+       a power-down guess in the transients (F14)
+     - signoff's notes in the run
+     - @RV15@ (CI-B)
+
+Review of a proposed change: level-shift resistors and a VREF-against-VDDA detector (AR-1 to AR-13)
+---------------------------------------------------------------------------------------------------
+
+Proposal (not built): A, resistors between the A and B cascode drains and VA and VB to flatten
+the line regulation's knee; C, a comparator of VREF against k VDDA as a second supply-good
+term. Reviewed by a helper that had no part in it (scratch copies of commit 9f4a42a, signoff sim
+and scratch decks at the five corners, 2026-12-25). Neither was built; AR-1 led to the slope
+term below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case and figure
+     - severity
+     - fix or disposition
+     - covered by
+   * - AR-1
+     - neither A nor C orders READY on 100 us ramps: VREF sits +3.9 to +8.9 mV above its settled
+       value while the supply rises (+4.6 mV of +5.8 at tt from the buffer's Miller capacitor);
+       margins with A and C computed -12 to -30 us
+     - blocks
+     - a supply-settled term in SG: built as the slope term (SL rows)
+     - ramp_order at 100 us
+   * - AR-2
+     - C gives a false READY pulse on a slow ramp at ff_hot (READY high 54.4 to 55.9 us with VREF
+       38 mV low); the bench took READY's last rise and missed it
+     - degrades
+     - C not built; the ramp bench now takes READY's first rise
+     - ramp_order
+   * - AR-3
+     - C is one-sided: in a dip VREF falls below k VDDA and reads good
+     - blocks
+     - C not built; RV-9's replica is the corners issue's
+     - brownout rows
+   * - AR-4
+     - wake overshoot against k VDDA at 1.08 V (2.3 mV of margin at fs, -40 C)
+     - blocks
+     - C not built
+     - none needed
+   * - AR-5
+     - C's margin at ss_cold 1.08 V: 2.2 sigma at today's mismatch
+     - blocks
+     - C not built
+     - none needed
+   * - AR-6
+     - C's comparator input range and output levels: defaults to good with no current
+     - degrades
+     - C not built; the slope term's output defaults to hold when VDD rises and no sink exists
+     - SL-review rows
+   * - AR-7
+     - A adds a pole: pm_core -1.3 to -3.1 deg
+     - note
+     - A not built
+     - pm_core
+   * - AR-8
+     - A equalises the VSDs at 27 C tt only: TC at fs_cold 1.08 V 101.7 to 110.5 ppm/C
+     - degrades
+     - A not built
+     - tc
+   * - AR-9
+     - A raises vout_peak at tt from 0.690 to 0.718 V
+     - degrades
+     - A not built
+     - vout_peak
+   * - AR-10
+     - C's divider adds 0.55 to 0.71 uA through header A (drop 9.52 mV of 10 at fs_cold)
+     - degrades
+     - C not built
+     - hdr_a_drop
+   * - AR-11
+     - ready_time at ss_cold has 0.40 us left
+     - degrades
+     - the slope term must not delay RST_N at wake: it stays low with VDD steady (SL rows)
+     - ready_time
+   * - AR-12
+     - errors in the proposal's text (unit resistance, mismatch figure)
+     - note
+     - the proposal was not built
+     - none
+   * - AR-13
+     - operating points at ss_cold fell to the transient fallback and stopped
+     - degrades
+     - F14's guesses and node floor
+     - RV-15
+
+Review of the slope term (SL rows)
+----------------------------------
+
+Change: in pwr_hdr, SG = NOR(level not good, hold), hold = (VDD rising faster than I/C) and not
+READY_I (doc/failures.md, F11). Reviewed by a helper that had no part in it, with the
+specification and the change, on a scratch copy with the change applied, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - id
+     - failing case and figure (from the review's runs on the change as first proposed)
+     - severity
+     - fix or disposition
+     - covered by, latest result
+   * - SL-1
+     - the new node sx has no DC path: loop_core at fs_cold lost its operating point at 1 and 10
+       pF (pm_core refused); op, psrr and loop_core at ss_cold fell to the transient fallback
+     - blocks
+     - guesses for sx and rr in every .op/.ac bench, beside the 1 TOhm node floor (F14)
+     - op, temp, psrr, loop_core, loop_buf at every corner: @SL1@ (CI-B)
+   * - SL-2
+     - after fast ramps the hold lasted longer than n UT/S_th: XSLX (W/L 0.5) ends a fast ramp in
+       moderate or strong inversion; at sf_hot RST_N rose 36.4 us after a 1 us ramp and READY
+       came 0.40 us before the ramp bench's window closed; in 17 of 29 mismatch samples later
+     - blocks
+     - XSLX and XSLY W/L 4, 16 um^2 each; the sink mostly a copy of the core's current (IBP),
+       which moves little over temperature. pwr_hdr alone (scratch decks, ideal IBP): RST_N 9 to
+       19 us after a 1 us ramp and 5 to 12 us after a 100 us ramp at the five corners
+     - ramp_order at 1 and 100 us, every corner: @SL2@ (CI-B)
+   * - SL-3
+     - the threshold's spread under mismatch: sigma(ln S_th) 0.32 at fs_cold, 0.22 at sf_hot; the
+       100 us ramp undetected from about +2.4 sigma at fs_cold
+     - degrades
+     - the larger sense pair and the core-current sink answer part of it; not run again under
+       mismatch: no row runs mismatch on a transient yet (open, corners issue)
+     - none yet
+   * - SL-4
+     - nominal range adequate (margin 1.97 at fs_cold on the first sizing); no hysteresis at rr;
+       ramps slower than about 200 us to 1.32 V went undetected at fs_cold
+     - note
+     - with the new sink S_th is 4.1 to 4.7 mV/us (pwr_hdr alone), so ramps slower than about
+       250 to 320 us to full supply are timed by the level detector alone; no hysteresis added
+       (open)
+     - ramp rows
+   * - SL-5
+     - every start-up after a ramp waits longer than VREF needs (READY 17 to 35 us after a 100 us
+       ramp)
+     - note
+     - to be stated in the datasheet (model and datasheet issue)
+     - ramp rows
+   * - SL-6
+     - in the transients sx's starting state came from ngspice's fallback: idd_pd at ss_cold
+       10.28 nA against 0.205 nA
+     - degrades
+     - 1 TOhm node floor and guesses for sx and rr in the transient benches (F14)
+     - supply at ss_cold: @SL6@ (CI-B)
+   * - SL-7
+     - wake-up with VDD steady unchanged (t_ready tt 8.853, ss_cold 9.604, sf_hot 9.104 us), also
+       through 5 Ohm of source resistance
+     - note
+     - none needed
+     - wake, ready_time: as DR-11
+   * - SL-8
+     - no chatter from 10 mV of 4 MHz ripple; a 20 mV step just after hold ends restarts the count;
+       after READY a 100 mV step leaves SG alone
+     - note
+     - none needed
+     - scratch decks of the review
+   * - SL-9
+     - power-down current unchanged in steady state; after a power-up XSLX's decaying current adds
+       24.8 nA 10 to 20 us after a ramp and 3.9 nA 100 us after it at ff_hot
+     - note
+     - none needed (limit 100 nA)
+     - idd_pd
+   * - SL-10
+     - CI time grows: full-macro transient time per run from 865 to 1265 us; stale texts in the
+       configuration
+     - degrades
+     - the ramp window stays 45 us after the ramp; the configuration's texts updated
+     - CI-B wall time: @CITIME@
+   * - SL-11
+     - fail-safe: hold rises before the level detector releases at every corner and rate tried;
+       READY_I can disable hold, which is safe only because SG is low while VDDD comes up
+     - note
+     - that condition written beside the hold gate in pwr_hdr
+     - reading
+   * - SL-12
+     - no planted fault covers the new term; the new capacitor (2704 um^2) is larger than all of
+       pwr_hdr's others together
+     - note
+     - not planted yet: a fault aimed at ramp_order reruns ten transients of 46 to 145 us at
+       every corner, which the CI time budget (RV-1) does not hold now; a shorter bench for it is
+       the corners issue's (open)
+     - none yet
+   * - SL-13
+     - outside the change: under the kit's mismatch the level detector never released in 11 of 30
+       seeds at ss_cold, 7 of 30 at fs_cold and 5 of 20 at tt (its comparator's 4:3 ratio between
+       small thick-oxide mirrors), so READY never rises
+     - blocks
+     - not mended: the detector's comparator is the corners issue's (with RV-9); listed on
+       signoff/pending as sg_mismatch
+     - none yet (no row runs mismatch on a transient)
+
+
+Process spread of VA (DR-6)
+---------------------------
+
+The dtmost bench measures one DTMOST unit at 27 C and Q1's current at the five corners: tt
+0.3365 V, ss 0.3754, ff 0.2959, sf 0.3162, fs 0.3559 V, -41 to +39 mV about tt (CI-A; CI-B the
+same). The architecture's estimate of about 40 mV (5% of Vref at ss and ff) is confirmed.

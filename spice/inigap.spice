@@ -10,7 +10,7 @@
 * high), while the transient benches run the sequencer's cells. inigap joins it all.
 .subckt inigap_brk VDD VSS EN CLK VOUT INN VCO VCI READY CLKG RST_N PRE_DONE READY_I VDDD
 * always-on: EN buffer, headers A/B/D, pull-downs, clock gate, supply-good detector, clamps
-XPWR VDD VSS EN CLK VDDA VDDB VDDD ENB PARKB CLKG RST_N PRE_DONE PRE READY_I READY VOUT pwr_hdr
+XPWR VDD VSS EN CLK VDDA VDDB VDDD ENB PARKB CLKG RST_N PRE_DONE PRE READY_I READY VOUT IBP pwr_hdr
 * core on VDDA
 XCORE VDDA VSS VCI VA VB QB VBG IBP IBN VG dtm_core
 XRES VA VB QB VBG VSS res_array

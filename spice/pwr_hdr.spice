@@ -16,6 +16,7 @@
 *   READY_I      from the sequencer (VDDD domain, near 0 V while VDDD is off)
 *   READY        EN and READY_I
 *   VOUT         the reference output (10 pF): pulled to VSS while EN is low
+*   IBP          the core's OTA-tail bias gate (a PMOS diode at 0.25 uA): the slope term's sink
 *
 * Everything that is not on VDDA runs on the always-on VDD and must leak very
 * little asleep (100 nA for the whole macro at ff, 125 C, 1.32 V). Measured at
@@ -32,7 +33,7 @@
 * (ff, 125 C, 1.32 V).
 
 .subckt pwr_hdr VDD VSS EN CLK VDDA VDDB VDDD ENB PARKB CLKG RST_N PRE_DONE PRE
-+ READY_I READY VOUT
++ READY_I READY VOUT IBP
 
 *---- EN buffer (always on) --------------------------------------------------
 * enb0 = not EN (small, fast: feeds PRE's NOR); eni = EN, clean internal enable
@@ -217,19 +218,38 @@ XDI2M SG hold VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
 * the buffer's Miller capacitor and the core follow the supply), so READY must wait until the
 * supply has stopped rising, whatever the level above (doc/failures.md, F11).
 * XSLX, a PMOS diode from VDD over XSLC (4 pF to VSS), carries C*S while VDD rises; XSLY copies
-* it into rr against XSLN's sink I (the reference's current, gate n1): rr is high while
-* C*S > I, so the rate threshold is S_th = I/C, about 2.4 to 6 mV/us over the corners, under
-* the 11 to 13 mV/us of a 100 us ramp. When the supply stops, XSLX's current decays as about
-* C*n*UT/t, so hold ends n*UT/S_th later (9 us at tt; scratch decks, pwr_hdr alone).
+* it into rr against a sink of about 17 to 19 nA: rr is high while C*S exceeds it, so the rate
+* threshold S_th = I/C is 4.1 to 4.7 mV/us over the five corners (scratch decks, pwr_hdr alone
+* with an ideal 0.25 uA IBP), under the 11 to 13 mV/us of a 100 us ramp. When the supply
+* stops, XSLX's current decays as about C*n*UT/t, so hold ends some n*UT/S_th later: RST_N rose
+* 5 to 12 us after a 100 us ramp and 9 to 19 us after a 1 us ramp (same decks).
+* XSLX and XSLY are W/L 4 and 16 um^2 each: a 1 us ramp's 4 to 5 uA keeps them in weak to
+* moderate inversion, where the decay follows n*UT (at W/L 0.5 the hold lasted 36 us after a
+* 1 us ramp at sf_hot), and their mismatch moves S_th less (review SL-2, SL-3).
+* The sink is mostly a copy of the core's current (IBP, nearly constant over temperature):
+* the detector's own reference (gate n1) falls 2.5 times from fs_cold to sf_hot, and with it
+* alone hold lasted 36 us after a 1 us ramp at sf_hot (doc/failures.md, F11). A quarter of
+* that reference stays in, so rr has a sink at wake before the core runs.
 * hold = rr and not READY_I: once READY is set, a supply step no longer touches SG, so READY
 * never drops on supply noise; a real fall of the supply still clears it through the level.
-* All on VDD are thick-oxide PMOS in weak inversion at tens of nA; asleep VDD stands still, so
-* XSLX and XSLY carry only leakage, and XSLK holds rr at VSS while EN is low.
-XSLX sx sx VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
+* READY_I, the sequencer's own output, can switch hold off; that is safe only because SG is
+* low (level not good) while VDDD and the flops come up, so the flops are in reset then.
+* All on VDD are thick-oxide PMOS; asleep VDD stands still, so XSLX and XSLY carry only
+* leakage (plus C*n*UT/t for a while after a power-up: about 4 nA 100 us after it at ff_hot,
+* review SL-9), and XSLK holds rr at VSS while EN is low.
+XSLX sx sx VDD VDD sg13_hv_pmos w=8u l=2u ng=2 m=1
 XSLC sx VSS cap_cmim w=52u l=52u
-XSLY rr sx VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
-* sink: XDNB's size, so it sinks one I
-XSLN rr n1 VSS VSS sg13_hv_nmos w=2u l=2u ng=4 m=1
+* a standing I/16 (about 1 nA) through XSLX while awake, so sx has a DC operating point: with no
+* DC current there its operating point fell to ngspice's transient fallback at the cold corners
+* (review SL-1); XSLY copies it into rr, under a twentieth of the sink
+XSLB sx n1 VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
+XSLY rr sx VDD VDD sg13_hv_pmos w=8u l=2u ng=2 m=1
+* sink: a quarter of XDNB (I/4, 2.4 to 6 nA) and a copy of the core's IBP current: XSLP is
+* W/L 0.3/14 against the IBP diode's 2/4 at 0.25 uA (about 13 nA), into the XSLD/XSLM mirror
+XSLN rr n1 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XSLP sd IBP VDDA VDDA sg13_lv_pmos w=0.3u l=14u ng=1 m=1
+XSLD sd sd VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XSLM rr sd VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 XSLK rr ENB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
 XSIP rrb rr VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1
 XSIN rrb rr VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
