@@ -3,7 +3,9 @@
 * supply-good detector's slope term holds the sequencer in reset until the supply has stopped
 * rising (9 to 36 us after it, by corner), and READY follows 8.5 us later. Final = mean VREF
 * over the last 1 us.
-*   vref_v           VREF 20 us after the ramp ends
+*   vref_v           VREF 20 us after the ramp ends; refused when it is not yet within 1 mV of
+*                    the final value (the start-up sequence still running then: at the hot
+*                    corners the slope term and the count can take longer than 20 us)
 *   ready_margin_us  READY's first rise less the last exit of VREF from final +- 1 mV; vref_v
 *                    is refused when it is negative (READY before the settled output) or when
 *                    READY never rises (design review DR-8, second review case 3). The first
@@ -70,8 +72,13 @@ let t_settle = tlast*1e6
 echo "t_settle_us = $&t_settle"
 echo "t_ready_us = $&t_ready"
 echo "ready_margin_us = $&margin"
+let e20 = abs(v20 - vfin)
 if margin ge 0
-  echo "vref_v = $&v20"
+  if e20 le 1e-3
+    echo "vref_v = $&v20"
+  else
+    echo "ramp: VREF $&v20 V 20 us after the ramp, not yet within 1 mV of its final $&vfin V: vref_v refused"
+  end
 else
   echo "ramp: READY $&margin us before VREF settled: vref_v refused"
 end
