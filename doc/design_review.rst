@@ -8,7 +8,7 @@ planted fault that covers it, and its latest result with the run that made it.
 Runs named below:
 
 - **CI-B**: ``.ci/run`` (``make check``, ``signoff run signoff/inigap.toml``) on a clean clone of
-  commit 24f2bba, 2026-12-26, 8 cores, empty HOME; wall time @CITIME@. Later commits changed
+  commit bce2db1, 2026-12-26, 8 cores, empty HOME; wall time 2879 s (48 min: the rows 1963 s, the planted faults 914 s), over the 45 minutes the corners issue asks, within the first issue's 60. Later commits changed
   only this table, doc/failures.md, signoff/pending and the README.
 - **CI-A**: the clean-clone run of commit 7998687, 2026-12-25 (the first landing), for figures
   not run again since.
@@ -41,7 +41,7 @@ was built as the plan says unless a line says otherwise.
      - blocks
      - NMOS driver into a diode-connected PMOS reference; cascoded OTA load
      - ota_out (op.m_ota_out_lo_v >= 0), vref, tc
-     - ota_out @OTAOUT@ (CI-B); open at ff_hot, F12
+     - ota_out -0.013 V at ff_hot, 1.32 V and -0.003 V at 1.08 V; +0.024 to +0.121 V at the other corners (CI-B); open at ff_hot, F12
    * - DR-2
      - biases with no source
      - VCAS, IBP and IBN had no circuit
@@ -55,21 +55,21 @@ was built as the plan says unless a line says otherwise.
      - blocks
      - diode reference on VDDA, cascoded VBG branch
      - psrr; loop_core prints the DC gain
-     - psrr @PSRR@ (CI-B); open at ff_hot (RV-2, RV-13)
+     - psrr tt 46.8, ss_cold 41.9, sf_hot 40.5, fs_cold 50.0, ff_hot 34.0 dB (CI-B); open at ff_hot (RV-2, RV-13)
    * - DR-4
      - VA too high for the OTA's tail cold
      - VA 0.48 to 0.52 V at -40 C in the plan
      - blocks
      - VA 0.336 V at 27 C (wide, low-density DTMOSTs)
      - ota_tail
-     - @OTATAIL@ (CI-B)
+     - +0.135 V at worst (ss_cold, 1.08 V), met (CI-B)
    * - DR-5
      - no tail headroom in the buffer's NMOS pair cold
      - 50 to 100 mV left for the tail at ss_cold
      - degrades
      - pair in deep weak inversion, W/L 50
      - buf_tail
-     - @BUFTAIL@ (CI-B)
+     - +0.283 V at worst (sf_hot, 1.08 V), met (CI-B)
    * - DR-6
      - 3% Vref spread out of reach
      - lv PMOS corners move VA by about 40 mV
@@ -77,29 +77,29 @@ was built as the plan says unless a line says otherwise.
      - measure one DTMOST at five corners (dtmost bench); the 5% row kept
      - dtmost bench; vref
      - confirmed: VA at 27 C tt 0.3365, ss_cold 0.3754, ff_hot 0.2959, sf_hot 0.3162, fs_cold
-       0.3559 V (-41 to +39 mV, CI-A and CI-B alike); vref @VREF@ (CI-B), open (F8, RV-5)
+       0.3559 V (-41 to +39 mV, CI-A and CI-B alike); vref tt 0.5989 to 0.5998 V, met; 0.5569 V (ff_hot, 1.08 V) to 0.6416 V (ss_cold, 1.32 V) at the outer corners (CI-B), open (F8, RV-5)
    * - DR-7
      - a powered sequencer breaks the power-down row
      - about 1 uA of clocked flops against 100 nA
      - blocks
      - sequencer on VDDD behind header D, clamped while EN is low; clock gated
      - idd_pd with CLK running; fault dr7_header_d_on
-     - idd_pd @IDDPD@ (CI-B); fault @F_DR7@
+     - idd_pd tt 0.40, ss_cold 0.16, fs_cold 2.47, sf_hot 5.21, ff_hot 9.83 nA (limit 100), met (CI-B); fault caught in CI-B: idd_pd 25.0 to 100.3 uA at the five corners
    * - DR-8
      - no power-on reset for the sequencer
      - on a supply ramp the flops come up in any state
      - blocks
-     - supply-good detector into RST_N (level, and since 24f2bba a slope term)
+     - supply-good detector into RST_N (level, and since this issue a slope term)
      - ramp_start, ramp_order, brownout_order, brownout_vref; fault dr8_no_detector
-     - ramp_order @RAMPORDER@; brownout_order @BOORDER@; brownout_vref @BOVREF@ (CI-B); fault
-       @F_DR8@
+     - ramp_order 1.74 us (sf_hot) to 3.02 us (fs_cold) on 1 and 100 us ramps at every corner, met (tt 2.56 us on both); READY 14.1 to 24.1 us after a 1 us ramp ends and 11.1 to 18.1 us after a 100 us ramp; brownout_order 2.56 us at tt, met; brownout_vref 0.5995 V at tt, met (CI-B); fault
+       caught in CI-B: after the brown-out at tt READY rose 2.96 us before VREF settled, so vref_v was refused
    * - DR-9
      - headers come on before PRE
      - the output PMOS drives 10 pF toward VDDB at wake
      - degrades
      - PMOS gates parked at their rail; PARKB delay
      - vout_peak (project limit 0.65 V)
-     - @VOUTPEAK@ (CI-B); open: the Miller capacitor couples the parked gate's rise into VOUT and
+     - sf_hot 0.600, ss_cold 0.663, tt 0.699, ff_hot 0.733, fs_cold 0.806 V (limit 0.65 V) (CI-B); open: the Miller capacitor couples the parked gate's rise into VOUT and
        VBG overshoots as the start-up lets go
    * - DR-10
      - the precharge had no source; clamping VG stops the core
@@ -107,14 +107,14 @@ was built as the plan says unless a line says otherwise.
      - blocks
      - both buffer stages boosted by the same factor on PRE; VG never clamped
      - pm_buf, pm_buf_boost
-     - pm_buf @PMBUF@, pm_buf_boost @PMBOOST@, pm_core @PMCORE@ (CI-B)
+     - pm_buf 56.4 to 84.8 deg, pm_buf_boost 61.2 to 111.0 deg, pm_core 69.5 to 84.8 deg, all met (CI-B)
    * - DR-11
      - the wake-up timeline did not add up at the slowest corner
      - 9.5 to 10.5 us at sf_hot against READY at 9 us
      - blocks
      - N_PRE 16 and N_READY 32 from the slowest measured corner
      - wake, ready_order, ready_time
-     - wake @WAKE@; ready_order @RORDER@; ready_time @RTIME@ (CI-B)
+     - wake tt 6.29, ss_cold 6.90, ff_hot 6.23, sf_hot 7.37, fs_cold 5.58 us, met; ready_order 1.73 us (sf_hot) to 3.02 us, met; ready_time 8.60 to 9.60 us (ss_cold), met (CI-B)
 
 Second review of the plan (R2-1 to R2-4)
 ----------------------------------------
@@ -140,7 +140,7 @@ it then stood.
      - RST_N = EN and SG, cleared with EN; VDDD pulled down asleep
      - rewake_order, rewake_time (100 ns: tt, ss_cold, fs_cold), rewake_order_long (1, 10 us at
        tt)
-     - rewake_order @REWAKE@; rewake_time @REWAKET@; rewake_order_long @REWAKEL@ (CI-B). Sleeps
+     - rewake_order 2.56 to 3.02 us, met; rewake_time 8.75 to 9.25 us, met; rewake_order_long 2.56 us, met (CI-B). Sleeps
        of 1 ms: not run (pending, rewake_1ms)
    * - R2-2
      - a start-up that lets go on VA cannot tell the working state from the false one
@@ -148,13 +148,13 @@ it then stood.
      - blocks
      - the start-up senses VBG
      - wake_vos, ramp_vos (+-1.5 mV on the OTA's input device, ss_cold and fs_cold)
-     - wake_vos @WAKEVOS@; ramp_vos @RAMPVOS@ (CI-B); the start-up let go into the working
+     - wake_vos 5.57 to 6.92 us, met; ramp_vos 0.618 to 0.644 V; 0.644 V at ss_cold with +1.5 mV, over 0.630 V (open) (CI-B); the start-up let go into the working
        state in every run
    * - R2-3
      - READY before regulation on a slow ramp
      - a detector on the logic rail releases near 0.7 V
      - blocks
-     - level detector on VDDA (replica of the OTA path) and, since 24f2bba, the slope term
+     - level detector on VDDA (replica of the OTA path) and, since this issue, the slope term
        (SL rows)
      - ramp_order (1 and 100 us)
      - as DR-8
@@ -164,7 +164,7 @@ it then stood.
      - degrades
      - VA floor of 0.20 V at ff_hot 125 C
      - va_floor; junction
-     - va_floor @VAFLOOR@ (CI-B)
+     - va_floor 0.2555 V at ff_hot (0.2555 to 0.3352 V over the corners), met (CI-B)
 
 Review of the first landing (RV-1 to RV-15)
 -------------------------------------------
@@ -190,7 +190,7 @@ issue are listed with their state; the repairs made so far are named.
      - gated sequencer clock, plain pulse sources, no dense time points (F9); faults aimed at
        short benches
      - the clean-clone run's wall time
-     - CI-B: @CITIME@
+     - CI-B: 2879 s (48 min: the rows 1963 s, the planted faults 914 s), over the 45 minutes the corners issue asks, within the first issue's 60
    * - RV-2
      - low core loop gain sets line regulation
      - 46 dB at tt, 21.7 dB at ff_hot; READY 17 to 47 us before VREF on 100 us ramps
@@ -205,13 +205,14 @@ issue are listed with their state; the repairs made so far are named.
      - blocks
      - open (corners issue)
      - mismatch
-     - @MISMATCH@ (CI-B)
+     - 2.44% over 50 samples (open) (CI-B)
    * - RV-4
      - a size comment the netlist contradicts
      - XMREF's comment said 2u/10u, 20 um^2
      - note
-     - comments read against every device in dtm_core and startup (XMREF, XMBS, XMPC, the
-       start-up's capacitor and boost copy)
+     - size comments read against every device in dtm_core, err_ota, vref_buf and startup
+       (pwr_hdr and the generated res_array not read for this); mended: XMREF, XMBS, XMPC, the
+       start-up's capacitor figure and boost copy
      - reading
      - mended in b03c662
    * - RV-5
@@ -226,7 +227,7 @@ issue are listed with their state; the repairs made so far are named.
      - benches/vref_buf_unit.sp; synth_wake_seq.ys and .sh
      - note
      - the deck removed; the scripts take the kit from PDK_ROOT and stop when it is unset
-     - make netlist (regenerated spice/wake_seq.spice unchanged, 2026-12-26)
+     - scripts/synth_wake_seq.sh run again: spice/wake_seq.spice unchanged but for its Yosys line, 2026-12-26
      - mended in b03c662
    * - RV-7
      - two documents folders
@@ -256,7 +257,7 @@ issue are listed with their state; the repairs made so far are named.
      - phase against its 10 Hz value with no wrap, last 0 dB crossing, pm refused outside 0..180
        deg, gain margin printed; fault rv10_buf_cc_tenth (Miller capacitor a tenth of its area)
      - pm_core, pm_buf, pm_buf_boost; the fault
-     - fault @F_RV10@ (CI-B); scratch at tt: with the fault pm_buf 22.4 deg at 10 pF, 17.6 deg at
+     - fault caught in CI-B: pm_buf 16.8 to 24.1 deg at 10 and 20 pF at every corner (CI-B); scratch at tt: with the fault pm_buf 22.4 deg at 10 pF, 17.6 deg at
        20 pF
    * - RV-11
      - headroom rows only at 27 C
@@ -293,7 +294,7 @@ issue are listed with their state; the repairs made so far are named.
      - guesses of the core's and buffer's nodes and a 1 TOhm node floor in the .op/.ac benches;
        a power-down guess in the transients (F14)
      - signoff's notes in the run
-     - @RV15@ (CI-B)
+     - 7 of the run's 130 .op/.ac/.dc points still came from the transient fallback: loop_buf boosted at ss_cold (1, 10, 20 pF), op at ss_cold 1.08 V and temp at 1.08 V at tt, ss_cold and sf_hot. The temp points match the op bench's Vref within 10 uV, so they are settled; the op point at ss_cold 1.08 V draws 16.5 uA against 13.4 uA at 1.2 V, so it is not (its headroom figures are close to the 1.2 V ones). Open (CI-B)
 
 Review of a proposed change: level-shift resistors and a VREF-against-VDDA detector (AR-1 to AR-13)
 ---------------------------------------------------------------------------------------------------
@@ -403,7 +404,7 @@ specification and the change, on a scratch copy with the change applied, before 
        pF (pm_core refused); op, psrr and loop_core at ss_cold fell to the transient fallback
      - blocks
      - guesses for sx and rr in every .op/.ac bench, beside the 1 TOhm node floor (F14)
-     - op, temp, psrr, loop_core, loop_buf at every corner: @SL1@ (CI-B)
+     - op, temp, psrr, loop_core, loop_buf at every corner: as RV-15: 7 fallbacks, none failed; pm_core at fs_cold 69.5 deg at every load (CI-B)
    * - SL-2
      - after fast ramps the hold lasted longer than n UT/S_th: XSLX (W/L 0.5) ends a fast ramp in
        moderate or strong inversion; at sf_hot RST_N rose 36.4 us after a 1 us ramp and READY
@@ -412,7 +413,7 @@ specification and the change, on a scratch copy with the change applied, before 
      - XSLX and XSLY W/L 4, 16 um^2 each; the sink mostly a copy of the core's current (IBP),
        which moves little over temperature. pwr_hdr alone (scratch decks, ideal IBP): RST_N 9 to
        19 us after a 1 us ramp and 5 to 12 us after a 100 us ramp at the five corners
-     - ramp_order at 1 and 100 us, every corner: @SL2@ (CI-B)
+     - ramp_order at 1 and 100 us, every corner: met at every corner, 1.74 to 3.02 us; READY 14.1 to 24.1 us after a 1 us ramp (CI-B)
    * - SL-3
      - the threshold's spread under mismatch: sigma(ln S_th) 0.32 at fs_cold, 0.22 at sf_hot; the
        100 us ramp undetected from about +2.4 sigma at fs_cold
@@ -439,7 +440,7 @@ specification and the change, on a scratch copy with the change applied, before 
        10.28 nA against 0.205 nA
      - degrades
      - 1 TOhm node floor and guesses for sx and rr in the transient benches (F14)
-     - supply at ss_cold: @SL6@ (CI-B)
+     - supply at ss_cold: idd_pd 0.16 nA, met (CI-B)
    * - SL-7
      - wake-up with VDD steady unchanged (t_ready tt 8.853, ss_cold 9.604, sf_hot 9.104 us), also
        through 5 Ohm of source resistance
@@ -463,7 +464,7 @@ specification and the change, on a scratch copy with the change applied, before 
        configuration
      - degrades
      - the ramp window stays 45 us after the ramp; the configuration's texts updated
-     - CI-B wall time: @CITIME@
+     - CI-B wall time: 2879 s (48 min: the rows 1963 s, the planted faults 914 s), over the 45 minutes the corners issue asks, within the first issue's 60
    * - SL-11
      - fail-safe: hold rises before the level detector releases at every corner and rate tried;
        READY_I can disable hold, which is safe only because SG is low while VDDD comes up

@@ -2,8 +2,9 @@
 
 Inigap is a voltage-reference hard macro: a DTMOST Banba bandgap core with an error OTA, a
 start-up that senses the bandgap output and a precharge path, a two-stage buffer that drives
-10 pF, power-down headers with an always-on supply-good detector, and a wake-up sequencer in
-SystemVerilog synthesised to the kit's standard cells. Its specification: sleep at under 100 nA
+10 pF, power-down headers with a supply-good detector (on the supply's level and, until READY,
+on whether the supply is still rising), and a wake-up sequencer in SystemVerilog synthesised to
+the kit's standard cells. Its specification: sleep at under 100 nA
 and wake, settled to 1 mV, within 10 us, from 1.08 to 1.32 V and -40 to 125 C, with READY rising
 only after VREF has settled. This is the first cut on transistors, working at typical; the
 table below shows where it stands at every corner.
@@ -13,7 +14,7 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 ```
  VDD ──┬──────────────────────────────────────────────────────────────────────────┐
        │ pwr_hdr (always on): EN buffer, headers A/B/D, pull-downs, clock gate,    │
-       │ supply-good detector on VDDA, RST_N = EN and SG, PRE and READY gates      │
+       │ supply-good detector (level on VDDA, slope of VDD), RST_N = EN and SG     │
        │  header A ─▶ VDDA        header B ─▶ VDDB        header D ─▶ VDDD         │
        ▼                                                                          ▼
  ┌───────────┐ VC ┌─────────────────────────────┐ VBG ┌──────────────────┐ VOUT   wake_seq
@@ -30,38 +31,42 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 
 ## Results
 
-From the last signoff run: `.ci/run` (make check) on a clean clone of commit 7998687,
-2026-12-25, signoff 1.6c, at the five corners of the specification, on the schematics (no block
-is drawn yet). Worst figure over the corners, and the figure at tt. Rows whose runs had not
-finished when this table was written are marked so; signoff's own table for a run is
-build/signoff/inigap/spec/table.md.
+From the last signoff run: `.ci/run` (make check) on a clean clone of commit bce2db1,
+2026-12-26, at the five corners of the specification, on the schematics (no block is drawn
+yet), called CI-B in doc/design_review.rst; later commits changed only the documents and the
+pending list. Worst figure over the corners, and the figure at tt; signoff's own table for a
+run is build/signoff/inigap/spec/table.md.
 
 | row | limit | worst (where) | tt | status |
 |---|---|---|---|---|
 | vref (27 C, 1.08/1.2/1.32 V) | 0.570 to 0.630 V | 0.5569 V (ff_hot), 0.6416 V (ss_cold) | 0.5989 to 0.5998 V | missed at the four outer corners (DR-6) |
-| tc | max 100 ppm/C | 133.1 (sf_hot, 1.08 V) | 78.7 to 91.4 | missed outside tt |
-| mismatch (sigma/mean, 50 samples) | max 1.5% | 3.12% | 3.12% | missed |
-| idd_active (tt, 1.2 V) | max 20 uA | | 15.63 uA | met |
-| idd_pd | max 100 nA | 9.33 nA (ff_hot) | 0.18 nA | met |
-| wake (t_settle) | max 10 us | 7.36 us (sf_hot) | 6.27 us | met |
-| ready_order | min 0 us | 1.75 us (sf_hot) | 2.58 us | met |
-| ready_time | max 10 us | 9.61 us (ss_cold) | 8.85 us | met |
+| tc | max 100 ppm/C | 133.1 (sf_hot, 1.08 V) | 78.8 to 91.5 | missed outside tt |
+| mismatch (sigma/mean, 50 samples) | max 1.5% | 2.44% | 2.44% | missed |
+| idd_active (tt, 1.2 V) | max 20 uA | | 14.42 uA | met |
+| idd_pd | max 100 nA | 9.83 nA (ff_hot) | 0.40 nA | met |
+| wake (t_settle) | max 10 us | 7.37 us (sf_hot) | 6.29 us | met |
+| ready_order | min 0 us | 1.73 us (sf_hot) | 2.56 us | met |
+| ready_time | max 10 us | 9.60 us (ss_cold) | 8.85 us | met |
 | psrr (1 kHz) | min 40 dB | 34.0 dB (ff_hot) | 46.8 dB | missed at ff_hot |
 | pm_core (1 to 20 pF) | min 50 deg | 69.5 deg (fs_cold) | 75.9 deg | met |
 | pm_buf (1 to 20 pF) | min 50 deg | 56.4 deg (ff_hot, 20 pF) | 58.5 deg (20 pF) | met |
-| ramp_start (1 and 100 us) | 0.570 to 0.630 V | 0.5480 V (sf_hot, 1 us); refused on every 100 us ramp that finished (READY before the settled output) | 0.5994 V (1 us); refused (100 us) | missed |
+| ramp_start (1 and 100 us) | 0.570 to 0.630 V | 0.5480 V (sf_hot), 0.6341 V (ss_cold) | 0.5995 V (1 and 100 us) | missed at three corners (the spread of vref) |
 | model_err | max 2 mV | | | not built yet |
 | seq_bench | max 0 | | 0 | met |
 | seq_setup, seq_hold, seq_drc | | | | not built yet |
-| junction (stretch) | | 1.20% (125 C) | 0.0011% (27 C), 0.68% (125 C) | printed |
+| junction (stretch) | | 1.20% (125 C) | 0.0011% (27 C) | printed |
 | tc_typ (stretch) | max 40 ppm/C | | 84.9 | missed |
-| wake_typ (stretch) | max 3 us | | 6.27 us | missed |
+| wake_typ (stretch) | max 3 us | | 6.29 us | missed |
 
-The project's own rows (design-review coverage) and their figures are in docs/review.md.
+The project's own rows in the same run: READY after the settled output on supply ramps of 1
+and 100 us (ramp_order) 1.74 us (sf_hot) to 3.02 us, met at every corner; after a brown-out to
+0.6 V and 0.3 V at tt, met; after sleeps of 100 ns to 10 us, met; headroom rows met but
+ota_out at ff_hot; vout_peak 0.806 V (fs_cold) against 0.65 V, missed; ramp_vos 0.644 V at
+ss_cold with +1.5 mV of OTA offset, missed.
 
 Rows that miss, and everything not built yet, are in `signoff/pending` with their figures and
-reasons; design failures met on the way are in `doc/failures.md`; each design-review finding
-and the row that covers it is in `docs/review.md`.
+reasons; design failures met on the way are in `doc/failures.md`; each review finding, its
+severity, the row or fault that covers it and its latest result is in `doc/design_review.rst`.
 
 ## Set-up and the two commands
 
@@ -90,4 +95,4 @@ res` (regenerate `spice/res_array.spice`).
 | `signoff/` | the configuration (inigap.toml), the locked limits and corners, the pending list |
 | `scripts/` | the sequencer's bench and synthesis, the resistor-array generator |
 | `tests/faults/` | planted faults (patches that signoff applies to a copy) |
-| `docs/`, `doc/` | failures, the review table, the second review's cases |
+| `doc/` | the design failures and the review table |

@@ -140,15 +140,20 @@ block named, run with the kit's models at tt).
   threshold and flattened the line regulation computed margins of -12 to -30 us with it
   (doc/design_review.rst, AR-1).
 - Fix: a slope term in the supply-good detector (pwr_hdr): SG is held low while VDD rises faster
-  than I/C (2.4 to 6 mV/us over the corners), until READY_I is set, and RST_N is released only
-  after the supply has stopped rising. The ramp bench now runs 45 us past the ramp (READY comes
-  8.5 us after the hold ends, which is 9 to 36 us after the ramp by corner) and takes READY's
-  first rise. Scratch run of the ramp bench at tt (2026-12-26): 100 us ramp, READY at 117.1 us,
-  2.57 us after VREF settled (114.5 us, after the boost's release), vref 0.5995 V; 1 us ramp,
-  margin 2.56 us; brown-out to 0.6 V, margin 2.56 us. The change was reviewed before it was
-  built (doc/design_review.rst, SL rows). Ramps slower than the threshold rate are still timed
-  by the level detector alone, whose threshold is under the regulating supply when hot (RV-9):
-  the next issue's.
+  than I/C, until READY_I is set, so RST_N is released only after the supply has stopped
+  rising. The change was reviewed before it was built (doc/design_review.rst, SL rows). First
+  sizing (sense pair W/L 0.5, sink from the detector's own reference): a scratch run of the ramp
+  bench at tt gave READY 2.57 us after VREF settled on a 100 us ramp, but at sf_hot the hold
+  lasted 36 us after a 1 us ramp (the reference falls 2.5 times from fs_cold to sf_hot, and the
+  small sense diode left weak inversion), and READY came 0.4 us before the bench's window
+  closed (SL-2). Now: sense pair W/L 4, 16 um^2 each; the sink mostly a copy of the core's
+  current (IBP); S_th 4.1 to 4.7 mV/us (pwr_hdr alone). The ramp bench runs 45 us past the
+  ramp, takes READY's first rise, and refuses vref_v when VREF is not yet within 1 mV of its
+  final value 20 us after the ramp. CI-B: ramp_order 1.74 to 3.02 us at every corner on 1 and
+  100 us ramps (tt 2.56 us), READY 14.1 to 24.1 us after a 1 us ramp and 11.1 to 18.1 us after a
+  100 us ramp. Ramps slower than about 250 to 320 us to full supply are still timed by the level
+  detector alone, whose threshold is under the regulating supply when hot (RV-9): the corners
+  issue's.
 
 ## F12. The error OTA's output sat below its load's range at ff_hot (open)
 - Seen: the CI run (2026-12-25): op.m_ota_out_lo_v -3 to -13 mV at ff_hot (27 C, 1.08 to
@@ -186,3 +191,11 @@ block named, run with the kit's models at tt).
   corners (signoff sim, about 100 runs) two fell back with the VBG guess alone and none with the
   full guess (op at tt sample 40, temp at ss_cold 1.2 V, run again alone); the supply bench's
   starting point at ss_cold converged directly.
+- Seen again with the slope term (review SL-1, SL-6): its sense diode's node sx had no DC
+  current, so the stepping failed again at the cold corners (loop_core at fs_cold lost its
+  point), and in the transients the fallback, which ramps the supply, left sx as after a
+  power-up (idd_pd at ss_cold 10.2 nA against 0.2 nA).
+- Fix: a standing 1 nA through the sense diode while awake (XSLB), guesses for sx and rr in
+  every bench, and the 1 TOhm floor in the transients too. CI-B: idd_pd at ss_cold 0.16 nA;
+  7 of 130 .op/.ac/.dc points still came from the fallback (loop_buf boosted at ss_cold, op at
+  ss_cold 1.08 V, temp at 1.08 V at three corners), none failed; open (RV-15).
