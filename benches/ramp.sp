@@ -1,8 +1,8 @@
 * ramp: start-up under a supply ramp from 0 V over {tramp}, EN tied high (to VDD), bench clock
-* running at VDD swing, from a discharged state. The run lasts 45 us after the ramp: the
+* running at VDD swing, from a discharged state. The run lasts 35 us after the ramp: the
 * supply-good detector's slope term holds the sequencer in reset until the supply has stopped
-* rising (9 to 36 us after it, by corner), and READY follows 8.5 us later. Final = mean VREF
-* over the last 1 us.
+* rising, and READY follows 8.5 us later: 11 to 25 us after the ramp in CI-B
+* (doc/design_review.rst). Final = mean VREF over the last 1 us.
 *   vref_v           VREF 20 us after the ramp ends; refused when it is not yet within 1 mV of
 *                    the final value (the start-up sequence still running then: at the hot
 *                    corners the slope term and the count can take longer than 20 us)
@@ -55,7 +55,7 @@ if vos ne 0
   alter @n.xdut.x1.xota.xm1.nsg13_lv_pmos[delvto] = $&vos
 end
 save vref ready vdd
-let tstop = tret + 45u
+let tstop = tret + 35u
 let t20 = tret + 20u
 let tfrom = 15u * (vdip gt 0)
 tran 1n $&tstop 0 3n

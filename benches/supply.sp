@@ -1,8 +1,9 @@
 * supply: supply current from one transient, bench clock (4 MHz, VDD swing) running throughout.
-* EN low to 1 us (power-down), high to 16 us (wake-up, READY), low again to 28 us.
-*   idd_on_ua  mean VDD current over 13..15 us, READY high (refused if READY is low there or
+* EN low to 1 us (power-down), high to 13 us (wake-up, READY by 10.6 us at every corner), low
+* again to 20 us.
+*   idd_on_ua  mean VDD current over 11.5..12.5 us, READY high (refused if READY is low there or
 *              VREF is out of 0.5..0.7 V)
-*   idd_pd_na  mean VDD current over 24..28 us (16 clock cycles), after the pull-downs settle,
+*   idd_pd_na  mean VDD current over 17..20 us (12 clock cycles), after the pull-downs settle,
 *              the sequencer's domain off and its clock gated (DR-7)
 .include spice/inigap.spice
 .param cload=10p
@@ -11,7 +12,7 @@
 VDD vdd 0 {vdd}
 * EN and the bench clock (4 MHz) come from pulse sources with 1 ns edges through 1 kOhm, the
 * output resistance of a small on-chip driver: real edges, no ideal source on a pin
-VENS ens 0 PWL(0 0 1u 0 1.001u {vdd} 16u {vdd} 16.001u 0)
+VENS ens 0 PWL(0 0 1u 0 1.001u {vdd} 13u {vdd} 13.001u 0)
 REN ens en 1k
 VCKS cks 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n)
 RCK cks clk 1k
@@ -36,20 +37,20 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
 save vref ready vdd#branch
-tran 1n 28u 0 3n
+tran 1n 20u 0 3n
 let half = vddv/2
-meas tran ion avg vdd#branch from=13u to=15u
-meas tran ipd avg vdd#branch from=24u to=28u
-meas tran rdy find v(ready) at=14u
-meas tran vr find v(vref) at=14u
-meas tran rdyoff find v(ready) at=24u
+meas tran ion avg vdd#branch from=11.5u to=12.5u
+meas tran ipd avg vdd#branch from=17u to=20u
+meas tran rdy find v(ready) at=12u
+meas tran vr find v(vref) at=12u
+meas tran rdyoff find v(ready) at=17u
 let idd_on = -ion*1e6
 let idd_pd = -ipd*1e9
 echo "vref_v = $&vr"
 if (rdy gt half) & (vr gt 0.5) & (vr lt 0.7)
   echo "idd_on_ua = $&idd_on"
 else
-  echo "supply: READY $&rdy V, VREF $&vr V at 14 us: idd_on_ua refused"
+  echo "supply: READY $&rdy V, VREF $&vr V at 12 us: idd_on_ua refused"
 end
 if rdyoff lt half
   echo "idd_pd_na = $&idd_pd"

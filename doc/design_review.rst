@@ -463,7 +463,7 @@ specification and the change, on a scratch copy with the change applied, before 
      - CI time grows: full-macro transient time per run from 865 to 1265 us; stale texts in the
        configuration
      - degrades
-     - the ramp window stays 45 us after the ramp; the configuration's texts updated
+     - the ramp window 35 us after the ramp (READY came at most 25 us after it in CI-B), the supply bench 20 us in place of 28; the configuration's texts updated
      - CI-B wall time: 2879 s (48 min: the rows 1963 s, the planted faults 914 s), over the 45 minutes the corners issue asks, within the first issue's 60
    * - SL-11
      - fail-safe: hold rises before the level detector releases at every corner and rate tried;
@@ -475,7 +475,7 @@ specification and the change, on a scratch copy with the change applied, before 
      - no planted fault covers the new term; the new capacitor (2704 um^2) is larger than all of
        pwr_hdr's others together
      - note
-     - not planted yet: a fault aimed at ramp_order reruns ten transients of 46 to 145 us at
+     - not planted yet: a fault aimed at ramp_order reruns ten transients of 36 to 135 us at
        every corner, which the CI time budget (RV-1) does not hold now; a shorter bench for it is
        the corners issue's (open)
      - none yet
