@@ -7,9 +7,15 @@ planted fault that covers it, and its latest result with the run that made it.
 
 Runs named below:
 
-- **CI-B**: ``.ci/run`` (``make check``, ``signoff run signoff/inigap.toml``) on a clean clone of
-  commit bce2db1, 2026-12-26, 8 cores, empty HOME; wall time 2879 s (48 min: the rows 1963 s, the planted faults 914 s), over the 45 minutes the corners issue asks, within the first issue's 60. Later commits changed
-  only this table, doc/failures.md, signoff/pending and the README.
+- **CI-C**: ``.ci/run`` (``make check``, ``signoff run signoff/inigap.toml``) on a clean clone of
+  commit 3ca4d9f, 2026-12-26, 8 cores, empty HOME: SIGNOFF OPEN, exit 0, wall time 2548 s (42.5
+  min: the rows 1777 s, the planted faults 769 s). Later commits changed only this table,
+  doc/failures.md, signoff/pending and the README.
+- **CI-B**: the same on commit bce2db1 (2879 s, 48 min: rows 1963 s, faults 914 s). Between
+  the two only the ramp bench's window (45 to 35 us after the ramp) and the supply bench's
+  length (28 to 20 us) changed: CI-C printed the same figure as CI-B for every row but
+  idd_active and idd_pd, whose CI-C figures are given below; the figures marked CI-B are
+  therefore CI-C's as well, and the planted faults were caught in both.
 - **CI-A**: the clean-clone run of commit 7998687, 2026-12-25 (the first landing), for figures
   not run again since.
 - **scratch**: a deck run by hand with the kit's corner models, named where it is used.
@@ -84,7 +90,7 @@ was built as the plan says unless a line says otherwise.
      - blocks
      - sequencer on VDDD behind header D, clamped while EN is low; clock gated
      - idd_pd with CLK running; fault dr7_header_d_on
-     - idd_pd tt 0.40, ss_cold 0.16, fs_cold 2.47, sf_hot 5.21, ff_hot 9.83 nA (limit 100), met (CI-B); fault caught in CI-B: idd_pd 25.0 to 100.3 uA at the five corners
+     - idd_pd tt 0.48, ss_cold 0.14, fs_cold 4.92, sf_hot 5.30, ff_hot 9.95 nA (limit 100), met (CI-C); fault caught: idd_pd 25.0 to 100.3 uA at the five corners
    * - DR-8
      - no power-on reset for the sequencer
      - on a supply ramp the flops come up in any state
@@ -190,7 +196,7 @@ issue are listed with their state; the repairs made so far are named.
      - gated sequencer clock, plain pulse sources, no dense time points (F9); faults aimed at
        short benches
      - the clean-clone run's wall time
-     - CI-B: 2879 s (48 min: the rows 1963 s, the planted faults 914 s), over the 45 minutes the corners issue asks, within the first issue's 60
+     - CI-C: 2548 s (42.5 min), within 45 minutes, not the 30 aimed at (CI-B 2879 s)
    * - RV-2
      - low core loop gain sets line regulation
      - 46 dB at tt, 21.7 dB at ff_hot; READY 17 to 47 us before VREF on 100 us ramps
@@ -440,7 +446,7 @@ specification and the change, on a scratch copy with the change applied, before 
        10.28 nA against 0.205 nA
      - degrades
      - 1 TOhm node floor and guesses for sx and rr in the transient benches (F14)
-     - supply at ss_cold: idd_pd 0.16 nA, met (CI-B)
+     - supply at ss_cold: idd_pd 0.14 nA, met (CI-C)
    * - SL-7
      - wake-up with VDD steady unchanged (t_ready tt 8.853, ss_cold 9.604, sf_hot 9.104 us), also
        through 5 Ohm of source resistance
@@ -464,7 +470,7 @@ specification and the change, on a scratch copy with the change applied, before 
        configuration
      - degrades
      - the ramp window 35 us after the ramp (READY came at most 25 us after it in CI-B), the supply bench 20 us in place of 28; the configuration's texts updated
-     - CI-B wall time: 2879 s (48 min: the rows 1963 s, the planted faults 914 s), over the 45 minutes the corners issue asks, within the first issue's 60
+     - CI-C wall time 2548 s (rows 1777 s, faults 769 s); CI-B 2879 s
    * - SL-11
      - fail-safe: hold rises before the level detector releases at every corner and rate tried;
        READY_I can disable hold, which is safe only because SG is low while VDDD comes up

@@ -31,10 +31,10 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 
 ## Results
 
-From the last signoff run: `.ci/run` (make check) on a clean clone of commit bce2db1,
+From the last signoff run: `.ci/run` (make check) on a clean clone of commit 3ca4d9f,
 2026-12-26, at the five corners of the specification, on the schematics (no block is drawn
-yet), called CI-B in doc/design_review.rst; later commits changed only the documents and the
-pending list. Worst figure over the corners, and the figure at tt; signoff's own table for a
+yet), called CI-C in doc/design_review.rst: SIGNOFF OPEN in 42.5 minutes on 8 cores, the three
+planted faults caught; later commits changed only the documents and the pending list. Worst figure over the corners, and the figure at tt; signoff's own table for a
 run is build/signoff/inigap/spec/table.md.
 
 | row | limit | worst (where) | tt | status |
@@ -43,7 +43,7 @@ run is build/signoff/inigap/spec/table.md.
 | tc | max 100 ppm/C | 133.1 (sf_hot, 1.08 V) | 78.8 to 91.5 | missed outside tt |
 | mismatch (sigma/mean, 50 samples) | max 1.5% | 2.44% | 2.44% | missed |
 | idd_active (tt, 1.2 V) | max 20 uA | | 14.42 uA | met |
-| idd_pd | max 100 nA | 9.83 nA (ff_hot) | 0.40 nA | met |
+| idd_pd | max 100 nA | 9.95 nA (ff_hot) | 0.48 nA | met |
 | wake (t_settle) | max 10 us | 7.37 us (sf_hot) | 6.29 us | met |
 | ready_order | min 0 us | 1.73 us (sf_hot) | 2.56 us | met |
 | ready_time | max 10 us | 9.60 us (ss_cold) | 8.85 us | met |

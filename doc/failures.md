@@ -196,6 +196,6 @@ block named, run with the kit's models at tt).
   point), and in the transients the fallback, which ramps the supply, left sx as after a
   power-up (idd_pd at ss_cold 10.2 nA against 0.2 nA).
 - Fix: a standing 1 nA through the sense diode while awake (XSLB), guesses for sx and rr in
-  every bench, and the 1 TOhm floor in the transients too. CI-B: idd_pd at ss_cold 0.16 nA;
+  every bench, and the 1 TOhm floor in the transients too. CI-C: idd_pd at ss_cold 0.14 nA;
   7 of 130 .op/.ac/.dc points still came from the fallback (loop_buf boosted at ss_cold, op at
   ss_cold 1.08 V, temp at 1.08 V at three corners), none failed; open (RV-15).
