@@ -13,8 +13,9 @@
 * Brown-out (vdip > 0): once the macro is awake with READY set (at 14 us after a ramp of tramp
 * = 1 us), VDD falls to vdip in 1 us, stays there 2 us and comes back in 1 us (at 18 us); the
 * figures then belong to the return: READY's first rise after the dip begins against VREF's
-* last exit, and vref_v 20 us after the return. A sequencer that keeps its state through the dip raises READY with the
-* supply, before the core has settled again, and vref_v is refused (DR-8).
+* last exit, and vref_v 20 us after the return. A sequencer that keeps its state through the
+* dip raises READY with the supply, before the core has settled again, and vref_v is refused
+* (DR-8).
 * vos (V) shifts the threshold of the OTA's INP device (the +-3 sigma offset runs).
 .include spice/inigap.spice
 .param cload=10p
@@ -48,7 +49,8 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 * Also 1 TOhm from every node to ground (1 pA per volt, like a junction's leakage): the slope
 * term's diode node has no other DC current, so without it the starting point fell to
 * ngspice's transient fallback, which ramps the supply and left that node as after a power-up
-* (10 nA more in idd_pd at ss_cold for the whole run; F14)
+* (10 nA more in idd_pd at ss_cold for the whole run; F14). The floor itself adds a few tenths
+* of a nA to idd_pd (tt: 0.21 nA before it, 0.40 to 0.48 nA with it), on the safe side
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
 if vos ne 0

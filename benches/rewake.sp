@@ -36,7 +36,8 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 * Also 1 TOhm from every node to ground (1 pA per volt, like a junction's leakage): the slope
 * term's diode node has no other DC current, so without it the starting point fell to
 * ngspice's transient fallback, which ramps the supply and left that node as after a power-up
-* (10 nA more in idd_pd at ss_cold for the whole run; F14)
+* (10 nA more in idd_pd at ss_cold for the whole run; F14). The floor itself adds a few tenths
+* of a nA to idd_pd (tt: 0.21 nA before it, 0.40 to 0.48 nA with it), on the safe side
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
 save vref ready

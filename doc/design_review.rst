@@ -431,7 +431,8 @@ specification and the change, on a scratch copy with the change applied, before 
      - nominal range adequate (margin 1.97 at fs_cold on the first sizing); no hysteresis at rr;
        ramps slower than about 200 us to 1.32 V went undetected at fs_cold
      - note
-     - with the new sink S_th is 4.1 to 4.7 mV/us (pwr_hdr alone), so ramps slower than about
+     - with the new sink S_th is 4.1 to 4.7 mV/us (pwr_hdr alone, before the standing 1 nA of
+       XSLB, which lowers it by some 3 to 9%), so ramps slower than about
        250 to 320 us to full supply are timed by the level detector alone; no hysteresis added
        (open)
      - ramp rows

@@ -208,7 +208,9 @@ XDZK z st VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 XDZK2 z pkb VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 XDI1P sgb z VDDA VDDA sg13_hv_pmos w=0.3u l=1u ng=1 m=1
 XDI1N sgb z VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 m=1
-* SG = NOR(sgb, hold): good on the level above and, until READY_I is set, not rising (below)
+* SG = NOR(sgb, hold): good on the level above and, until READY_I is set, not rising (below).
+* The gate drives only the 0.1 us RC below, so it is small; its series PMOS are twice as wide as
+* the inverter's single one it replaced
 XDI2P sgm sgb VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
 XDI2Q SG hold sgm VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
 XDI2N SG sgb VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
@@ -220,9 +222,12 @@ XDI2M SG hold VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
 * XSLX, a PMOS diode from VDD over XSLC (4 pF to VSS), carries C*S while VDD rises; XSLY copies
 * it into rr against a sink of about 17 to 19 nA: rr is high while C*S exceeds it, so the rate
 * threshold S_th = I/C is 4.1 to 4.7 mV/us over the five corners (scratch decks, pwr_hdr alone
-* with an ideal 0.25 uA IBP), under the 11 to 13 mV/us of a 100 us ramp. When the supply
+* with an ideal 0.25 uA IBP, measured before XSLB below was added; its copy in rr lowers S_th
+* by some 3 to 9%), under the 11 to 13 mV/us of a 100 us ramp. When the supply
 * stops, XSLX's current decays as about C*n*UT/t, so hold ends some n*UT/S_th later: RST_N rose
-* 5 to 12 us after a 100 us ramp and 9 to 19 us after a 1 us ramp (same decks).
+* 5 to 12 us after a 100 us ramp and 9 to 19 us after a 1 us ramp (same decks); with XSLB, in
+* the macro, READY came 11 to 18 us after a 100 us ramp and 14 to 24 us after a 1 us ramp (CI
+* run of 3ca4d9f, doc/design_review.rst).
 * XSLX and XSLY are W/L 4 and 16 um^2 each: a 1 us ramp's 4 to 5 uA keeps them in weak to
 * moderate inversion, where the decay follows n*UT (at W/L 0.5 the hold lasted 36 us after a
 * 1 us ramp at sf_hot), and their mismatch moves S_th less (review SL-2, SL-3).
@@ -241,7 +246,7 @@ XSLX sx sx VDD VDD sg13_hv_pmos w=8u l=2u ng=2 m=1
 XSLC sx VSS cap_cmim w=52u l=52u
 * a standing I/16 (about 1 nA) through XSLX while awake, so sx has a DC operating point: with no
 * DC current there its operating point fell to ngspice's transient fallback at the cold corners
-* (review SL-1); XSLY copies it into rr, under a twentieth of the sink
+* (review SL-1); XSLY copies it into rr, 1/12 to 1/30 of the 17 to 19 nA sink
 XSLB sx n1 VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
 XSLY rr sx VDD VDD sg13_hv_pmos w=8u l=2u ng=2 m=1
 * sink: a quarter of XDNB (I/4, 2.4 to 6 nA) and a copy of the core's IBP current: XSLP is
@@ -250,10 +255,12 @@ XSLN rr n1 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 XSLP sd IBP VDDA VDDA sg13_lv_pmos w=0.3u l=14u ng=1 m=1
 XSLD sd sd VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 XSLM rr sd VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+* clamp of rr while asleep (gate ENB at VDD then, so thick-oxide); rr moves at tens of nA, so
+* this switch and the inverter and NOR after it are the smallest thick-oxide logic used here
 XSLK rr ENB VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
 XSIP rrb rr VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u ng=1 m=1
 XSIN rrb rr VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1
-* hold = NOR(rrb, READY_I)
+* hold = NOR(rrb, READY_I); series PMOS twice the NMOS width, as in SG's NOR
 XSHP hm rrb VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
 XSHQ hold READY_I hm VDDA sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1
 XSHN hold rrb VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 m=1

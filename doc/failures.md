@@ -147,7 +147,8 @@ block named, run with the kit's models at tt).
   lasted 36 us after a 1 us ramp (the reference falls 2.5 times from fs_cold to sf_hot, and the
   small sense diode left weak inversion), and READY came 0.4 us before the bench's window
   closed (SL-2). Now: sense pair W/L 4, 16 um^2 each; the sink mostly a copy of the core's
-  current (IBP); S_th 4.1 to 4.7 mV/us (pwr_hdr alone). The ramp bench runs 35 us past the
+  current (IBP); S_th 4.1 to 4.7 mV/us (pwr_hdr alone, before a
+  standing 1 nA through the sense diode was added for the operating point, F14). The ramp bench runs 35 us past the
   ramp, takes READY's first rise, and refuses vref_v when VREF is not yet within 1 mV of its
   final value 20 us after the ramp. CI-B: ramp_order 1.74 to 3.02 us at every corner on 1 and
   100 us ramps (tt 2.56 us), READY 14.1 to 24.1 us after a 1 us ramp and 11.1 to 18.1 us after a
