@@ -4,7 +4,7 @@ CONFIG  := signoff/inigap.toml
 N_PRE   ?= 16
 N_READY ?= 32
 
-.PHONY: sim check seq netlist res tools
+.PHONY: sim check seq netlist res tools layout
 
 # the wake-up at tt: t_settle_us, t_ready_us, ready_margin_us, vout_peak_v, vref_v
 sim: tools
@@ -23,6 +23,21 @@ seq:
 # regenerate the sequencer's standard-cell netlist (spice/wake_seq.spice) from the RTL
 netlist:
 	bash scripts/synth_wake_seq.sh N_PRE=$(N_PRE) N_READY=$(N_READY)
+
+# the drawn blocks: each layout/BLOCK.tcl places the kit's device generators in Magic and writes
+# build/gds/BLOCK.gds (never committed); scripts/gds_post.py then adds the layers that Magic's
+# GDS output leaves out on IHP (EXTBlock over rppd)
+DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@test -f "$(MAGICRC)" || { echo "missing kit: $(MAGICRC) (PDK_ROOT=$(PDK_ROOT))"; exit 1; }
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/gds/$*.magic.log 2>&1 < /dev/null \
+	  || { tail -20 build/gds/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/gds/$*.magic.log; exit 1; }
+	python3 scripts/gds_post.py $@
 
 # regenerate the resistor array (spice/res_array.spice)
 res:
