@@ -3,14 +3,15 @@
 * VBG at Vref. Only R2A meets VA and only R1 meets QB, so each source's current is its string's.
 *   r2a_r1          R2A/R1
 *   r2a_r1_err_pct  R2A/R1 against the count ratio, in %; a unit too many or too few in R1 is 4%
-.param n_r1=23 n_r2=33
-* (the counts of scripts/gen_res_array.py)
 XDUT va vb qb vbg 0 res_array
 VVA va 0 {vdd/4}
 VVB vb 0 {vdd/4}
 VQB qb 0 {vdd/4 - 0.054}
 VVBG vbg 0 0.6
 .control
+* the unit counts of scripts/gen_res_array.py
+let n_r1 = 23
+let n_r2 = 33
 op
 let r2a = v(va)/(-i(vva))
 let r1 = (v(vb) - v(qb))/i(vqb)
