@@ -20,16 +20,16 @@ set n_dummy  1       ;# dummy units at each end of the row
 # ---- drawing rules (um) ----
 set res_space 0.48   ;# poly to poly between units: the generator's own array spacing for rppd
 set stub_w    0.20   ;# Metal1 stub, terminal to track (M1.a 0.16)
-set trk_w     0.30   ;# Metal2 track; under 0.39 um, so the wide-line spacing rule never applies
+set trk_w     0.30   ;# Metal2 track: not over 0.39 um, so the wide-line rule (M2.e, 0.24 um) never applies
 set trk_pitch 0.60   ;# track to track: 0.30 um of space (M2.b 0.21)
 set via_w     0.20   ;# Via1 region: Magic cuts one 0.19 um via in it
-set pad_w     0.30   ;# Metal1 and Metal2 around a via: 0.05 um on every side (V1.c1)
+set pad_w     0.30   ;# Metal1 and Metal2 around a via: 0.05 um on every side (V1.c1, M2.c1)
 set ch_gap    0.60   ;# unit bounding box to its first track
 set bar_gap   1.20   ;# end dummy to the first port bar
-set bar_pitch 0.80   ;# port bar to port bar (Metal1, 0.30 wide)
+set bar_pitch 0.80   ;# port bar to port bar (Metal1, 0.30 wide: not over 0.30, so M1.b's 0.18 um holds)
 set ring_gap  1.00   ;# last track or bar to the tie ring: keeps the tie's pSD 0.31 um off EXTBlock (EXTB.c)
 set ring_w    0.50   ;# substrate tie ring (Activ), contacts in a 0.16 um line along its middle
-set ring_m1   0.36   ;# Metal1 on the ring
+set ring_m1   0.36   ;# Metal1 on the ring: over 0.30 wide, so M1.e asks 0.22 um beside it; ring_gap gives 0.82
 
 # the strings: name, net at the start (left) end, net at the far (right) end
 set strings {R1 VB QB  R2A VA VSS  R2B VB VSS  R3 VBG VSS}
@@ -76,6 +76,7 @@ foreach s {R2A R1 R3 R2B} { if {[dict get $odd $s]} { lappend middle $s } }
 set order [concat [lrepeat $n_dummy D] $left $middle [lreverse $left]]
 if {$r3_tail > 0} { lappend order R3 }
 set order [concat $order [lrepeat $n_dummy D]]
+puts "res_array row, left to right: $order"
 
 # ---- the two unit cells, from the kit's rppd generator ----
 # bar 0: one square contact a terminal (CntB.h1); no guard ring (the ring below ties the row);
