@@ -20,16 +20,16 @@ set n_dummy  1       ;# dummy units at each end of the row
 # ---- drawing rules (um) ----
 set res_space 0.48   ;# poly to poly between units: the generator's own array spacing for rppd
 set stub_w    0.20   ;# Metal1 stub, terminal to track (M1.a 0.16)
-set trk_w     0.30   ;# Metal2 track: not over 0.39 um, so the wide-line rule (M2.e, 0.24 um) never applies
+set trk_w     0.30   ;# Metal2 track: not over 0.39 um, so the wide-line rule (M2.e) never applies
 set trk_pitch 0.60   ;# track to track: 0.30 um of space (M2.b 0.21)
 set via_w     0.20   ;# Via1 region: Magic cuts one 0.19 um via in it
 set pad_w     0.30   ;# Metal1 and Metal2 around a via: 0.05 um on every side (V1.c1, M2.c1)
 set ch_gap    0.60   ;# unit bounding box to its first track
 set bar_gap   1.20   ;# end dummy to the first port bar
-set bar_pitch 0.80   ;# port bar to port bar (Metal1, 0.30 wide: not over 0.30, so M1.b's 0.18 um holds)
-set ring_gap  1.00   ;# last track or bar to the tie ring: keeps the tie's pSD 0.31 um off EXTBlock (EXTB.c)
+set bar_pitch 0.80   ;# port bar to port bar (Metal1, 0.30 wide: not over 0.30, so no M1.e)
+set ring_gap  1.00   ;# last track or bar to the tie ring: its pSD stays off EXTBlock (EXTB.c 0.31)
 set ring_w    0.50   ;# substrate tie ring (Activ), contacts in a 0.16 um line along its middle
-set ring_m1   0.36   ;# Metal1 on the ring: over 0.30 wide, so M1.e asks 0.22 um beside it; ring_gap gives 0.82
+set ring_m1   0.36   ;# Metal1 on the ring: over 0.30, so M1.e asks 0.22 um beside it (0.82 drawn)
 
 # the strings: name, net at the start (left) end, net at the far (right) end
 set strings {R1 VB QB  R2A VA VSS  R2B VB VSS  R3 VBG VSS}
@@ -40,11 +40,15 @@ proc rect {x0 y0 x1 y1 layers} {
     box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
     foreach l $layers { paint $l }
 }
+# a rectangle w wide and h high, centred at x y
+proc around {x y w h layers} {
+    rect [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}] $layers
+}
 # a Via1 with its Metal1 and Metal2 pads, centred at x y
 proc via {x y} {
     global via_w pad_w
-    rect [expr {$x - $pad_w/2}] [expr {$y - $pad_w/2}] [expr {$x + $pad_w/2}] [expr {$y + $pad_w/2}] {m1 m2}
-    rect [expr {$x - $via_w/2}] [expr {$y - $via_w/2}] [expr {$x + $via_w/2}] [expr {$y + $via_w/2}] via1
+    around $x $y $pad_w $pad_w {m1 m2}
+    around $x $y $via_w $via_w via1
 }
 
 # ---- the row's order ----
@@ -63,7 +67,8 @@ for {set j 0} {$j < $nhalf} {incr j} {
     set best ""
     foreach s {R2A R1 R2B R3} {
         set lack [expr {[dict get $half $s] * ($j + 0.5) / $nhalf - [dict get $done $s]}]
-        if {[dict get $done $s] < [dict get $half $s] && ($best eq "" || $lack > $bestlack + 1e-9)} {
+        if {[dict get $done $s] >= [dict get $half $s]} continue
+        if {$best eq "" || $lack > $bestlack + 1e-9} {
             set best $s
             set bestlack $lack
         }
@@ -79,12 +84,13 @@ set order [concat $order [lrepeat $n_dummy D]]
 puts "res_array row, left to right: $order"
 
 # ---- the two unit cells, from the kit's rppd generator ----
-# bar 0: one square contact a terminal (CntB.h1); no guard ring (the ring below ties the row);
-# no Via1 over the terminals (the stubs take Metal1); no port labels in the unit.
-set unit [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l bar 0 guard 0 vias 0 doports 0]
+# bar 0: one square contact at each terminal, no bar contact (CntB.h1); no guard ring (the ring
+# below ties the row); no Via1 over the terminals (the stubs take Metal1); no labels in the unit.
+set opts {bar 0 guard 0 vias 0 doports 0}
+set unit [magic::gencell_makecell sg13g2::rppd w $unit_w l $unit_l {*}$opts]
 set tail ""
 if {$r3_tail > 0} {
-    set tail [magic::gencell_makecell sg13g2::rppd w $unit_w l $r3_tail bar 0 guard 0 vias 0 doports 0]
+    set tail [magic::gencell_makecell sg13g2::rppd w $unit_w l $r3_tail {*}$opts]
 }
 
 # a cell's bounding box, and its terminals' Metal1 (bottom, top) relative to the box's lower edge
@@ -163,11 +169,11 @@ set ring_y1 [expr {$ytop_out + $ring_gap}]
 
 proc stub {x y0 y1} {
     global stub_w
-    rect [expr {$x - $stub_w/2}] [expr {min($y0, $y1)}] [expr {$x + $stub_w/2}] [expr {max($y0, $y1)}] m1
+    around $x [expr {($y0 + $y1) / 2.0}] $stub_w [expr {abs($y1 - $y0)}] m1
 }
 proc track {x0 x1 y} {
     global trk_w pad_w
-    rect [expr {min($x0, $x1) - $pad_w/2}] [expr {$y - $trk_w/2}] [expr {max($x0, $x1) + $pad_w/2}] [expr {$y + $trk_w/2}] m2
+    around [expr {($x0 + $x1) / 2.0}] $y [expr {abs($x1 - $x0) + $pad_w}] $trk_w m2
 }
 # terminal of unit u on side (top or bot): x, y of its Metal1, and the track's y of its string
 proc term {u side} {

@@ -14,7 +14,8 @@ width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech",
+                                   "sg13g2.lyp"))
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
