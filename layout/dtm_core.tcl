@@ -415,6 +415,7 @@ via2 $xnb $yN
 vline $xnb $yN $yBar
 via2 $xnb $yBar
 via1 $xnb $yBar
+rect m2 [expr {$xnb - 0.15}] [expr {$yBar - 0.25}] [expr {$xnb + 0.15}] [expr {$yBar + 0.25}]  ;# M2.d: 0.144 um^2
 # VG: from MDRV's drain along track VG to a Metal3 jump up to the VG bus over P1's gates
 lassign [span VG] a b
 set xvg [expr {$a + 0.6}]
