@@ -10,8 +10,8 @@
 #   P2: Dc CA Dc CG CB Dc | MPB MPC        gate contacts below, each cascode under its mirror unit
 #   channel B: Metal2 tracks VCAS, IBP, VG, VSS
 #   3x3 DTMOST array (Q1 in the middle) in a substrate-tie mesh  |  N row: MDRV MNB MNP MNC over a p-tap
-# Metal1 runs vertical (stubs), Metal2 horizontal (tracks), Metal3 vertical (jumps between channels,
-# and the DTMOST array's anode lines).
+# Metal1 runs vertical (stubs), Metal2 horizontal (tracks), Metal3 vertical (jumps between channels);
+# in the DTMOST array the anodes come up to Metal2 stripes and join on horizontal Metal3 lines.
 
 # ---- device sizes, as in spice/dtm_core.spice (um); a size change there changes only these ----
 set Q_W   4.0 ;  set Q_L   4.0    ;# XQ1, XQ2_1..8: DTMOST unit
@@ -191,7 +191,6 @@ foreach i $P1 {
     place $i $x [expr {-($y1 - $y0)}]
     set x [expr {$x + $x1 - $x0}]
 }
-set p1right $x
 set p1bot 0; foreach i $P1 {set p1bot [expr {min($p1bot, [dict get [geo $i] yd0])}]}
 set yPad1 [dict get [geo XMA] yp]
 
@@ -276,12 +275,22 @@ foreach net {na ng nb} {lassign [span $net] a b; track $yN $a $b}
 set tB {}
 for {set k 0} {$k < 4} {incr k} {lappend tB [expr {$yPad2 - $cs / 2 - $CH - $k * $TP}]}
 lassign $tB yVCAS yIBP yVG yVSS
+# the DTMOST units are made here, as the N row sits east of their array (drawn further down)
+set QN {XQ2_1 XQ2_2 XQ2_3 XQ2_4 XQ1 XQ2_5 XQ2_6 XQ2_7 XQ2_8}
+foreach i $QN {
+    box values $NEWX 1000 $NEWX 1000; set NEWX [expr {$NEWX + 50}]
+    magic::gencell sg13g2::sg13_lv_pmos $i w $Q_W l $Q_L nf 1 m 1 guard 1 topc 1 botc 1 \
+        viasrc 0 viadrn 0 viagate 0 doports 0
+}
+lassign [bb XQ1] x0 y0 x1 y1
+set arrayw [expr {3 * ($x1 - $x0 + $QG)}]
 set NR {XMDRV XMNB XMNP XMNC}
 dev XMDRV sg13_lv_nmos $DRV_W $DRV_L 0
 foreach i {XMNB XMNP XMNC} {dev $i sg13_lv_nmos $NB_W $NB_L 0}
 set nwmax [expr {max($DRV_W, $NB_W)}]
 set nry0 [expr {$yVSS - $CH - $nwmax - $padh}]
-set x [lindex [bb XDC3] 2]
+# east of the cascode row's last dummy, and at least 1.5 um east of the array's tie mesh
+set x [expr {max([lindex [bb XDC3] 2], $arrayw + $TAP / 2 + 1.5)}]
 foreach i $NR {
     lassign [bb $i] x0 y0 x1 y1
     place $i $x $nry0
@@ -325,12 +334,6 @@ set yBar [expr {$yPadN + $cs / 2 - 0.15}]
 # DTMOST array: 3x3, Q1 in the middle; each unit its own n-well with the generator's n-tap
 # ring, tied with gate and drain to VSS; a substrate-tie mesh between and around the wells
 # =====================================================================================
-set QN {XQ2_1 XQ2_2 XQ2_3 XQ2_4 XQ1 XQ2_5 XQ2_6 XQ2_7 XQ2_8}
-foreach i $QN {
-    box values $NEWX 1000 $NEWX 1000; set NEWX [expr {$NEWX + 50}]
-    magic::gencell sg13g2::sg13_lv_pmos $i w $Q_W l $Q_L nf 1 m 1 guard 1 topc 1 botc 1 \
-        viasrc 0 viadrn 0 viagate 0 doports 0
-}
 lassign [bb XQ1] x0 y0 x1 y1
 set qw [expr {$x1 - $x0}]; set qh [expr {$y1 - $y0}]
 set qpx [expr {$qw + $QG}]; set qpy [expr {$qh + $QG}]
@@ -416,6 +419,7 @@ vline $xnb $yN $yBar
 via2 $xnb $yBar
 via1 $xnb $yBar
 rect m2 [expr {$xnb - 0.15}] [expr {$yBar - 0.25}] [expr {$xnb + 0.15}] [expr {$yBar + 0.25}]  ;# M2.d: 0.144 um^2
+if {abs($xnb - [lindex [span VG] 0] - 0.6) < $TP} {error "the nbias and VG jumps are too close"}
 # VG: from MDRV's drain along track VG to a Metal3 jump up to the VG bus over P1's gates
 lassign [span VG] a b
 set xvg [expr {$a + 0.6}]
@@ -425,7 +429,7 @@ vline $xvg $yVG $yPad1
 via2 $xvg $yPad1
 # VG bus over P1's gate contacts (not the dummies')
 set pa [geo XMA]; set pi [geo XMIBN]
-track $yPad1 [dict get $pa xc] [dict get $pi xc]
+track $yPad1 [expr {min([dict get $pa xc], $xvg)}] [expr {max([dict get $pi xc], $xvg)}]
 foreach i {XMA XMREF XMG XMB XMBS XMIBN} {
     set xc [dict get [geo $i] xc]
     rect via1 [expr {$xc - 0.1}] [expr {$yPad1 - 0.1}] [expr {$xc + 0.1}] [expr {$yPad1 + 0.1}]
@@ -444,6 +448,8 @@ set ytap [expr {$yPad1 + $cs / 2 + 0.6}]
 set nwb [expr {$yPad2 - $cs / 2 - 0.2}]
 rect nwell [expr {$xL - 0.6}] $nwb [expr {$xR + 0.6}] [expr {$ytap + $TAP / 2 + 0.35}]
 tie n [expr {$xL - 0.3}] [expr {$ytap - $h}] [expr {$xR + 0.3}] [expr {$ytap + $h}]
+# LU.a: every p+ diffusion of this well lies within 20 um of the tie stripe
+if {$ytap - ($yPad2 + $gpc) > 19.5} {error "P2 is too far from the n-well tie (LU.a)"}
 # VDDA risers (Metal2) from the VDDA track up to the tie stripe, at both ends
 foreach xx [list $xL $xR] {
     vline $xx $yVDDA $ytap m2
