@@ -1,0 +1,321 @@
+# err_ota: the core loop's error amplifier (spice/err_ota.spice), drawn in Magic from the kit's
+# device generators and wired by hand-placed paint. Run from the project's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/err_ota.tcl
+# It writes build/gds/err_ota.gds and quits.
+#
+# Floorplan, bottom to top: a substrate-tie rail (VSS), the NMOS load mirror, channel C1 with the
+# second substrate rail, the NMOS cascodes and the cascode-bias diode, channel C2, the PMOS input
+# pair in its own n-well (ntail), channel C3 with that well's tie, the PMOS tail and cascode-bias
+# source in the VDDA n-well, and channel C4 with its tie. Every device terminal goes by a
+# vertical Metal2 stub to a horizontal Metal3 track of its net in the channel next to it; tracks
+# of one net in two channels are joined by vertical Metal4. In each channel the stubs from the
+# row below end on the lower tracks and those from the row above on the upper ones, so no two
+# stubs of different rows meet. The 8 pF Cc (cap_cmim, Metal5 bottom plate on VSS, TopMetal1
+# top plate on OUT) covers the whole block; its Metal5 plate shields the wiring beneath it.
+
+# ---- device sizes, from spice/err_ota.spice (change them here only) ----
+set W_IN 10.0 ; set L_IN 4.0   ;# XM1, XM2 input pair, each drawn as two halves (ABBA)
+set W_LD 2.0  ; set L_LD 10.0  ;# XM3, XM4 load mirror, each two halves (ABBA), dummies at the ends
+set W_CS 4.0  ; set L_CS 0.5   ;# XM5, XM6 cascodes, each two halves (ABBA)
+set W_T 2.0   ; set L_T 4.0    ;# XMT tail, one finger of m=6
+set M_T 6                      ;# XMT: six fingers on one diffusion, parallel devices for LVS
+set W_CP 2.0  ; set L_CP 4.0   ;# XMCP cascode-bias source (an IBP copy)
+set W_CD 0.6  ; set L_CD 20.0  ;# XMCD cascode-bias diode
+set CC_W 73.0 ; set CC_L 73.0  ;# XCC cap_cmim (5329 um^2, under the 5625 um^2 of MIM.g)
+
+# ---- spacings used by hand (IHP SG13G2 rule names in brackets) ----
+set GAP 1.0      ;# between device boxes in a row (poly, Activ and Metal spacing with room)
+set GAP_CD 2.0   ;# cascodes to the bias diode: a different matched group
+set PITCH 0.6    ;# Metal3 tracks 0.3 wide at 0.3 space [M3.b 0.21; M3.e applies above 0.39]
+set EDGE 0.6     ;# device box to the nearest track or rail centre
+set WELL 0.55    ;# n-well past a tie rail's centre [NW.e 0.24 beyond its 0.3 Activ]
+set NWSEP 2.0    ;# between the two n-wells, ntail and VDDA [NW.b1 1.8]
+
+set out gds/err_ota.gds
+file mkdir build/gds
+set gdsfile build/$out
+
+# ---- helpers ----
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# on the 5 nm grid
+proc rect {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+# place a generated device with its box's lower left at x y; returns its box
+proc dev {name gen x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$args
+    select cell $name
+    move to [q $x]um [q $y]um
+    set b [box values]
+    select clear
+    return $b
+}
+proc bbox {name} { select cell $name; set b [box values]; select clear; return $b }
+proc shift {name dx dy} {
+    set b [bbox $name]
+    select cell $name
+    move to [q [expr {[lindex $b 0] + $dx}]]um [q [expr {[lindex $b 1] + $dy}]]um
+    select clear
+}
+proc pin {name term} { goto $name/$term; return [lrange [box values] 0 1] }
+
+# A row: devices {name gen params} left to right, GAP apart, diffusion centres on one line,
+# centred on x = 0, its lowest box edge at ybot. Returns {x1 y1 x2 y2}.
+proc row {ybot devs {gaps {}}} {
+    global GAP
+    set x 0.0
+    set i 0
+    foreach d $devs {
+        lassign $d name gen params
+        set b [dev $name $gen $x 0 {*}$params]
+        set yc [lindex [pin $name [expr {[string match *nf* $params] ? "D0" : "D"}]] 1]
+        shift $name 0 [expr {-$yc}]
+        set g [expr {[llength $gaps] > $i ? [lindex $gaps $i] : $GAP}]
+        set x [expr {[lindex $b 2] + $g}]
+        incr i
+    }
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach d $devs {
+        lassign [bbox [lindex $d 0]] a b c e
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$e)}]
+    }
+    set dx [expr {-($x1 + $x2) / 2.0}]
+    set dy [expr {$ybot - $y1}]
+    foreach d $devs { shift [lindex $d 0] $dx $dy }
+    return [list [q [expr {$x1 + $dx}]] [q $ybot] [q [expr {$x2 + $dx}]] [q [expr {$y2 + $dy}]]]
+}
+
+# tracks: name -> y, and the x's that reach it; drawn at the end over their whole span
+array set TY {}
+array set TX {}
+proc track {name y} { global TY TX; set TY($name) [q $y]; set TX($name) {} }
+proc reach {name x} { global TX; lappend TX($name) [q $x] }
+proc via2at {x y} { rect via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+proc via3at {x y} {
+    rect m4 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect via3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+# a source or drain (Metal2 already over its contacts) to a track: a 0.2 um Metal2 stub, Via2
+proc sd {inst term tr} {
+    global TY
+    lassign [pin $inst $term] x y
+    set yt $TY($tr)
+    if {$yt > $y} { rect m2 [expr {$x-0.1}] $y [expr {$x+0.1}] [expr {$yt+0.15}]
+    } else { rect m2 [expr {$x-0.1}] [expr {$yt-0.15}] [expr {$x+0.1}] $y }
+    via2at $x $yt
+    reach $tr $x
+}
+# a gate (a 0.16 um Metal1 strip over its poly contact) to a track: a Metal1 pad grown away
+# from the channel, so that Via1 has its 0.01 um [V1.c] and the pad its area [M1.d], then as sd
+proc gate {inst term tr} {
+    global TY
+    lassign [pin $inst $term] x y
+    set s [expr {$TY($tr) > $y ? 1 : -1}]
+    set yv [expr {$y + $s * 0.025}]
+    rect m1 [expr {$x-0.25}] [expr {$y - $s * 0.08}] [expr {$x+0.25}] [expr {$y + $s * 0.18}]
+    rect via1 [expr {$x-0.1}] [expr {$yv-0.1}] [expr {$x+0.1}] [expr {$yv+0.1}]
+    rect m2 [expr {$x-0.1}] [expr {$yv-0.15}] [expr {$x+0.1}] [expr {$yv+0.15}]
+    sd $inst $term $tr
+}
+# Metal4 between tracks at x (Via3 on each)
+proc jump {x args} {
+    global TY
+    set ys {}
+    foreach tr $args { lappend ys $TY($tr); via3at $x $TY($tr); reach $tr $x }
+    set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
+    rect m4 [expr {$x-0.15}] [expr {$lo-0.15}] [expr {$x+0.15}] [expr {$hi+0.15}]
+}
+# a tie rail: tap Activ (p or n) x1..x2 with one row of contacts, Metal1 over it and 0.8 um
+# past each end, where Via1 and Via2 take it up to its Metal3 track
+proc rail {kind tr x1 x2} {
+    global TY
+    set y $TY($tr)
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    rect m1 [expr {$x1-0.8}] [expr {$y-0.15}] [expr {$x2+0.8}] [expr {$y+0.15}]
+    rect $d $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+    rect $c [expr {$x1+0.07}] [expr {$y-0.08}] [expr {$x2-0.07}] [expr {$y+0.08}]
+    foreach x [list [expr {$x1-0.45}] [expr {$x2+0.45}]] {
+        rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+        rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+        via2at $x $y
+        reach $tr $x
+    }
+}
+
+cellname create err_ota
+load err_ota
+box values 0 0 0 0
+
+set hin [expr {$W_IN / 2.0}] ;# pair halves
+set hld [expr {$W_LD / 2.0}] ;# mirror halves
+set hcs [expr {$W_CS / 2.0}] ;# cascode halves
+set pmos sg13_lv_pmos
+set nmos sg13_lv_nmos
+# every device: no guard ring (the rails tie the wells and the substrate), gate Metal1 only
+set up   {guard 0 topc 1 botc 0 viagate 0}
+set down {guard 0 topc 0 botc 1 viagate 0}
+
+# ---- C0: the lower substrate rail ----
+set y [q 0.0]
+track vss0 $y
+
+# ---- row M: load mirror, DUMMY XM3 XM4 XM4 XM3 DUMMY (common centroid; dummies shorted to VSS)
+set rM [row [expr {$y + $EDGE}] [list \
+    [list DML $nmos [list w $hld l $L_LD {*}$down]] \
+    [list XM3a $nmos [list w $hld l $L_LD {*}$up]] \
+    [list XM4a $nmos [list w $hld l $L_LD {*}$up]] \
+    [list XM4b $nmos [list w $hld l $L_LD {*}$up]] \
+    [list XM3b $nmos [list w $hld l $L_LD {*}$up]] \
+    [list DMR $nmos [list w $hld l $L_LD {*}$down]]]]
+
+# ---- C1: from below nc1, nd1, nd2; the upper substrate rail; from above nd1, nd2 ----
+set y [expr {[lindex $rM 3] + $EDGE}]
+foreach t {nc1_m nd1_m nd2_m vss1 nd1_c nd2_c} { track $t $y; set y [expr {$y + $PITCH}] }
+
+# ---- row C: cascodes XM5 XM6 XM6 XM5 (common centroid), then the bias diode XMCD ----
+set rC [row [expr {$TY(nd2_c) + $EDGE}] [list \
+    [list XM5a $nmos [list w $hcs l $L_CS {*}$up]] \
+    [list XM6a $nmos [list w $hcs l $L_CS {*}$up]] \
+    [list XM6b $nmos [list w $hcs l $L_CS {*}$up]] \
+    [list XM5b $nmos [list w $hcs l $L_CS {*}$up]] \
+    [list XMCD $nmos [list w $W_CD l $L_CD {*}$up]]] [list $GAP $GAP $GAP $GAP_CD]]
+
+# ---- C2: from below VNC, nc1, OUT; from above nc1, OUT ----
+set y [expr {[lindex $rC 3] + $EDGE}]
+foreach t {vnc_c nc1_c out_c nc1_p out_p} { track $t $y; set y [expr {$y + $PITCH}] }
+
+# ---- row P: input pair, DUMMY XM1 XM2 XM2 XM1 DUMMY in the ntail well ----
+set rP [row [expr {$TY(out_p) + $EDGE}] [list \
+    [list DPL $pmos [list w $hin l $L_IN {*}$up]] \
+    [list XM1a $pmos [list w $hin l $L_IN {*}$up]] \
+    [list XM2a $pmos [list w $hin l $L_IN {*}$up]] \
+    [list XM2b $pmos [list w $hin l $L_IN {*}$up]] \
+    [list XM1b $pmos [list w $hin l $L_IN {*}$up]] \
+    [list DPR $pmos [list w $hin l $L_IN {*}$up]]]]
+
+# ---- C3: from below INP, INM, the ntail well's tie; from above ntail, VNC ----
+set y [expr {[lindex $rP 3] + $EDGE}]
+foreach t {inp inm ntail_p ntail_t vnc_t} { track $t $y; set y [expr {$y + $PITCH}] }
+
+# ---- row T: tail (six fingers) and the cascode-bias source, in the VDDA well ----
+set yT [expr {max($TY(vnc_t) + $EDGE, $TY(ntail_p) + $WELL + $NWSEP)}]
+set rT [row $yT [list \
+    [list XMT $pmos [list w $W_T l $L_T nf $M_T {*}$up]] \
+    [list XMCP $pmos [list w $W_CP l $L_CP {*}$up]]]]
+
+# ---- C4: the VDDA well's tie, IBP ----
+set y [expr {[lindex $rT 3] + $EDGE}]
+foreach t {vdda ibp} { track $t $y; set y [expr {$y + $PITCH}] }
+
+# ---- wiring: each terminal to its track ----
+foreach d {DML DMR} { foreach t {D S G} { if {$t eq "G"} { gate $d G vss0 } else { sd $d $t vss0 } } }
+foreach d {XM3a XM3b} { sd $d S vss0; sd $d D nd1_m; gate $d G nc1_m }
+foreach d {XM4a XM4b} { sd $d S vss0; sd $d D nd2_m; gate $d G nc1_m }
+foreach d {XM5a XM5b} { sd $d S nd1_c; sd $d D nc1_c; gate $d G vnc_c }
+foreach d {XM6a XM6b} { sd $d S nd2_c; sd $d D out_c; gate $d G vnc_c }
+sd XMCD S vss1; sd XMCD D vnc_c; gate XMCD G vnc_c
+foreach d {XM1a XM1b} { sd $d S ntail_p; sd $d D nc1_p; gate $d G inp }
+foreach d {XM2a XM2b} { sd $d S ntail_p; sd $d D out_p; gate $d G inm }
+foreach d {DPL DPR} { sd $d S ntail_p; sd $d D ntail_p; gate $d G ntail_p }
+# XMT: its diffusions alternate drain (ntail) and source (VDDA), one column pitch apart
+lassign [pin XMT D0] xd0 yd0
+set pt [expr {[lindex [pin XMT S1] 0] - $xd0}]
+for {set k 0} {$k <= $M_T} {incr k} {
+    set x [q [expr {$xd0 + $k * $pt}]]
+    if {$k % 2 == 0} {
+        rect m2 [expr {$x-0.1}] [expr {$TY(ntail_t)-0.15}] [expr {$x+0.1}] $yd0
+        via2at $x $TY(ntail_t); reach ntail_t $x
+    } else {
+        rect m2 [expr {$x-0.1}] $yd0 [expr {$x+0.1}] [expr {$TY(vdda)+0.15}]
+        via2at $x $TY(vdda); reach vdda $x
+    }
+}
+for {set k 0} {$k < $M_T} {incr k} { gate XMT G$k ibp }
+sd XMCP S vdda; sd XMCP D vnc_t; gate XMCP G ibp
+
+# ---- tie rails, over the rows they serve ----
+set xa [expr {min([lindex $rM 0],[lindex $rC 0]) - 0.3}]
+set xb [expr {max([lindex $rM 2],[lindex $rC 2]) + 0.3}]
+rail p vss0 [expr {[lindex $rM 0] - 0.3}] [expr {[lindex $rM 2] + 0.3}]
+rail p vss1 $xa $xb
+set pa [expr {[lindex $rP 0] - 0.3}]; set pb [expr {[lindex $rP 2] + 0.3}]
+rail n ntail_p $pa $pb
+set ta [expr {[lindex $rT 0] - 0.3}]; set tb [expr {[lindex $rT 2] + 0.3}]
+rail n vdda $ta $tb
+# the n-wells: one for the pair and its tie (ntail), one for the tail, XMCP and their tie
+rect nwell [expr {$pa - 0.8}] [lindex $rP 1] [expr {$pb + 0.8}] [expr {$TY(ntail_p) + $WELL}]
+rect nwell [expr {$ta - 0.8}] [lindex $rT 1] [expr {$tb + 0.8}] [expr {$TY(vdda) + $WELL}]
+
+# ---- Metal4 between channels: at the centre (nc1), left of the rows (VSS, nd1, ntail),
+# right of them (nd2, OUT, VNC) ----
+set xl [expr {min($xa, $pa, $ta) - 1.6}]
+set xr [expr {max($xb, $pb, $tb) + 1.6}]
+jump 0.0 nc1_m nc1_c nc1_p
+jump [expr {$xl - 0.8}] vss0 vss1
+jump $xl nd1_m nd1_c
+jump $xl ntail_p ntail_t
+jump $xr nd2_m nd2_c
+jump $xr out_c out_p
+jump [expr {$xr + 0.8}] vnc_c vnc_t
+
+# ---- Cc: cap_cmim over the whole block, centred on it ----
+set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+foreach i [lsort [array names TX]] {
+    foreach x $TX($i) { set x1 [expr {min($x1,$x)}]; set x2 [expr {max($x2,$x)}] }
+}
+set y1 [expr {$TY(vss0) - 0.5}]; set y2 [expr {$TY(ibp) + 0.5}]
+set cb [dev XCC cap_cmim 0 0 w $CC_W l $CC_L wmax $CC_W lmax $CC_L]
+set cw [expr {[lindex $cb 2] - [lindex $cb 0]}]; set ch [expr {[lindex $cb 3] - [lindex $cb 1]}]
+set cx [expr {($x1 + $x2 - $cw) / 2.0}]; set cy [expr {($y1 + $y2 - $ch) / 2.0}]
+shift XCC [expr {$cx - [lindex $cb 0]}] [expr {$cy - [lindex $cb 1]}]
+lassign [bbox XCC] cx1 cy1 cx2 cy2
+# the kit's cmim: bottom plate (Metal5) 0.6 um past the MIM, top plate (TopMetal1) 0.2 inside
+set tp [expr {$cx2 - 0.8}]
+# VSS up to the bottom plate: Via4 on the VSS Metal4 between the two substrate rails
+set xv [expr {$xl - 0.8}]
+set yv [expr {($TY(vss0) + $TY(vss1)) / 2.0}]
+rect m4 [expr {$xv-0.15}] [expr {$yv-0.15}] [expr {$xv+0.15}] [expr {$yv+0.15}]
+rect m5 [expr {$xv-0.31}] [expr {$yv-0.31}] [expr {max($xv + 0.31, $cx1 + 1.0)}] [expr {$yv+0.31}]
+rect via4 [expr {$xv-0.1}] [expr {$yv-0.1}] [expr {$xv+0.1}] [expr {$yv+0.1}]
+# OUT up to the top plate, outside the bottom plate: Via3, Via4, TopVia1 side by side, then
+# TopMetal1 (1.64 um, TM1.a) back over the plate
+set xs [expr {$cx2 + 1.6}]
+set yo $TY(out_p)
+via3at $xs $yo; reach out_p $xs
+rect m4 [expr {$xs-0.15}] [expr {$yo-0.15}] [expr {$xs+0.75}] [expr {$yo+0.15}]
+rect m5 [expr {$xs+0.45}] [expr {$yo-0.31}] [expr {$xs+1.91}] [expr {$yo+0.31}]
+rect via4 [expr {$xs+0.5}] [expr {$yo-0.1}] [expr {$xs+0.7}] [expr {$yo+0.1}]
+rect m6 [expr {$tp - 2.0}] [expr {$yo-0.82}] [expr {$xs+1.6+0.82}] [expr {$yo+0.82}]
+rect via5 [expr {$xs+1.29}] [expr {$yo-0.31}] [expr {$xs+1.91}] [expr {$yo+0.31}]
+
+# ---- ports: the left-hand ones reach the block's left edge on Metal3, OUT its right ----
+set xe [expr {min($cx1, $xv - 0.6)}]
+foreach t {vss0 inp inm vdda ibp} { reach $t $xe }
+foreach t [lsort [array names TY]] {
+    set xs_ [lsort -real $TX($t)]
+    rect m3 [expr {[lindex $xs_ 0] - 0.3}] [expr {$TY($t)-0.15}] [expr {[lindex $xs_ end] + 0.3}] [expr {$TY($t)+0.15}]
+}
+set i 0
+foreach {name t side} {VDDA vdda l VSS vss0 l INP inp l INM inm l OUT out_p r IBP ibp l} {
+    set xs_ [lsort -real $TX($t)]
+    if {$side eq "l"} { set x [expr {[lindex $xs_ 0] - 0.3}]; set xx [expr {$x + 0.3}]
+    } else { set xx [expr {[lindex $xs_ end] + 0.3}]; set x [expr {$xx - 0.3}] }
+    box values [q $x]um [q [expr {$TY($t)-0.15}]]um [q $xx]um [q [expr {$TY($t)+0.15}]]um
+    label $name c m3
+    select area label
+    port make [incr i]
+    select clear
+}
+# inner nets named as in the schematic, for probes one level up
+foreach {name t} {nc1 nc1_c nd1 nd1_m nd2 nd2_m ntail ntail_p VNC vnc_c} {
+    set x [lindex [lsort -real $TX($t)] 0]
+    box values [q $x]um [q $TY($t)]um [q $x]um [q $TY($t)]um
+    label $name c m3
+}
+
+select top cell
+puts "err_ota: block [box values] um"
+gds write $gdsfile
+quit -noprompt
