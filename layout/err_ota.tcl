@@ -31,9 +31,8 @@ set EDGE 0.6     ;# device box to the nearest track or rail centre
 set WELL 0.55    ;# n-well past a tie rail's centre [NW.e 0.24 beyond its 0.3 Activ]
 set NWSEP 2.0    ;# between the two n-wells, ntail and VDDA [NW.b1 1.8]
 
-set out gds/err_ota.gds
+set gdsfile build/gds/err_ota.gds
 file mkdir build/gds
-set gdsfile build/$out
 
 # ---- helpers ----
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# on the 5 nm grid
@@ -169,7 +168,7 @@ set rM [row [expr {$y + $EDGE}] [list \
     [list XM3b $nmos [list w $hld l $L_LD {*}$up]] \
     [list DMR $nmos [list w $hld l $L_LD {*}$down]]]]
 
-# ---- C1: from below nc1, nd1, nd2; the upper substrate rail; from above nd1, nd2 ----
+# ---- C1: from below nc1, nd1, nd2; from above the upper substrate rail, nd1, nd2 ----
 set y [expr {[lindex $rM 3] + $EDGE}]
 foreach t {nc1_m nd1_m nd2_m vss1 nd1_c nd2_c} { track $t $y; set y [expr {$y + $PITCH}] }
 
@@ -182,12 +181,13 @@ set rC [row [expr {$TY(nd2_c) + $EDGE}] [list \
     [list DCR $nmos [list w $W_CS l $L_CS {*}$down]] \
     [list XMCD $nmos [list w $W_CD l $L_CD {*}$up]]] [list $GAP $GAP $GAP $GAP_CD]]
 
-# ---- C2: from below VNC, nc1, OUT; from above nc1, OUT ----
+# ---- C2: from below VNC, nc1, OUT; from above OUT, nc1 (the two OUT tracks side by side, so
+# OUT runs beside nc1 once) ----
 set y [expr {[lindex $rC 3] + $EDGE}]
-foreach t {vnc_c nc1_c out_c nc1_p out_p} { track $t $y; set y [expr {$y + $PITCH}] }
+foreach t {vnc_c nc1_c out_c out_p nc1_p} { track $t $y; set y [expr {$y + $PITCH}] }
 
 # ---- row P: input pair, DUMMY XM1 XM2 XM2 XM1 DUMMY in the ntail well ----
-set rP [row [expr {$TY(out_p) + $EDGE}] [list \
+set rP [row [expr {$TY(nc1_p) + $EDGE}] [list \
     [list DPL $pmos [list w $hin l $L_IN {*}$up]] \
     [list XM1a $pmos [list w $hin l $L_IN {*}$up]] \
     [list XM2a $pmos [list w $hin l $L_IN {*}$up]] \
@@ -195,9 +195,10 @@ set rP [row [expr {$TY(out_p) + $EDGE}] [list \
     [list XM1b $pmos [list w $hin l $L_IN {*}$up]] \
     [list DPR $pmos [list w $hin l $L_IN {*}$up]]]]
 
-# ---- C3: from below INP, INM, the ntail well's tie; from above ntail, VNC ----
+# ---- C3: from below the ntail well's tie, INP, INM; from above ntail, VNC (INP and INM each
+# run beside one ntail track and each other) ----
 set y [expr {[lindex $rP 3] + $EDGE}]
-foreach t {inp inm ntail_p ntail_t vnc_t} { track $t $y; set y [expr {$y + $PITCH}] }
+foreach t {ntail_p inp inm ntail_t vnc_t} { track $t $y; set y [expr {$y + $PITCH}] }
 
 # ---- row T: tail (six fingers) and the cascode-bias source, in the VDDA well ----
 set yT [expr {max($TY(vnc_t) + $EDGE, $TY(ntail_p) + $WELL + $NWSEP)}]
@@ -291,27 +292,27 @@ rect via4 [expr {$xs+0.5}] [expr {$yo-0.1}] [expr {$xs+0.7}] [expr {$yo+0.1}]
 rect m6 [expr {$tp - 2.0}] [expr {$yo-0.82}] [expr {$xs+1.6+0.82}] [expr {$yo+0.82}]
 rect via5 [expr {$xs+1.29}] [expr {$yo-0.31}] [expr {$xs+1.91}] [expr {$yo+0.31}]
 
-# ---- ports: the left-hand ones reach the block's left edge on Metal3, OUT its right ----
+# ---- the Metal3 tracks, then the ports on them (in the .subckt's order): the left-hand ones
+# at the block's left edge, OUT at its right, each label on bare Metal3 ----
 set xe [expr {min($cx1, $xv - 0.6)}]
 foreach t {vss0 inp inm vdda ibp} { reach $t $xe }
+set xo [expr {$xs + 0.6}]
+reach out_p $xo
 foreach t [lsort [array names TY]] {
-    set xs_ [lsort -real $TX($t)]
-    rect m3 [expr {[lindex $xs_ 0] - 0.3}] [expr {$TY($t)-0.15}] [expr {[lindex $xs_ end] + 0.3}] [expr {$TY($t)+0.15}]
+    set xt [lsort -real $TX($t)]
+    rect m3 [expr {[lindex $xt 0] - 0.3}] [expr {$TY($t)-0.15}] [expr {[lindex $xt end] + 0.3}] [expr {$TY($t)+0.15}]
 }
 set i 0
-foreach {name t side} {VDDA vdda l VSS vss0 l INP inp l INM inm l OUT out_p r IBP ibp l} {
-    set xs_ [lsort -real $TX($t)]
-    if {$side eq "l"} { set x [expr {[lindex $xs_ 0] - 0.3}]; set xx [expr {$x + 0.3}]
-    } else { set xx [expr {[lindex $xs_ end] + 0.3}]; set x [expr {$xx - 0.3}] }
-    box values [q $x]um [q [expr {$TY($t)-0.15}]]um [q $xx]um [q [expr {$TY($t)+0.15}]]um
+foreach {name t x} [list VDDA vdda $xe VSS vss0 $xe INP inp $xe INM inm $xe OUT out_p $xo IBP ibp $xe] {
+    rect m3 [expr {$x-0.3}] [expr {$TY($t)-0.15}] [expr {$x+0.3}] [expr {$TY($t)+0.15}]
     label $name c m3
     select area label
     port make [incr i]
     select clear
 }
-# inner nets named as in the schematic, for probes one level up
+# inner nets named as in the schematic, for probes one level up (0.2 um past a track's last via)
 foreach {name t} {nc1 nc1_c nd1 nd1_m nd2 nd2_m ntail ntail_p VNC vnc_c} {
-    set x [lindex [lsort -real $TX($t)] 0]
+    set x [expr {[lindex [lsort -real $TX($t)] 0] - 0.2}]
     box values [q $x]um [q $TY($t)]um [q $x]um [q $TY($t)]um
     label $name c m3
 }
