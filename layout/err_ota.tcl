@@ -17,8 +17,8 @@
 set W_IN 10.0 ; set L_IN 4.0   ;# XM1, XM2 input pair, each drawn as two halves (ABBA)
 set W_LD 2.0  ; set L_LD 10.0  ;# XM3, XM4 load mirror, each two halves (ABBA), dummies at the ends
 set W_CS 4.0  ; set L_CS 0.5   ;# XM5, XM6 cascodes, side by side between dummies
-set W_T 2.0   ; set L_T 4.0    ;# XMT tail, one finger of m=6
-set M_T 6                      ;# XMT: six fingers on one diffusion, parallel devices for LVS
+set W_T 2.0   ; set L_T 4.0    ;# XMT tail, one finger
+set M_T 6                      ;# XMT: m fingers on one diffusion (parallel devices for LVS)
 set W_CP 2.0  ; set L_CP 4.0   ;# XMCP cascode-bias source (an IBP copy)
 set W_CD 0.6  ; set L_CD 20.0  ;# XMCD cascode-bias diode
 set CC_W 73.0 ; set CC_L 73.0  ;# XCC cap_cmim (5329 um^2, under the 5625 um^2 of MIM.g)
@@ -107,16 +107,25 @@ proc sd {inst term tr} {
     reach $tr $x
 }
 # a gate (a 0.16 um Metal1 strip over its poly contact) to a track: a Metal1 pad grown away
-# from the channel, so that Via1 has its 0.01 um [V1.c] and the pad its area [M1.d], then as sd
-proc gate {inst term tr} {
-    global TY
-    lassign [pin $inst $term] x y
+# from the channel, so that Via1 has its 0.01 um [V1.c] and the pad its area [M1.d], then a
+# stub as sd. A short gate (side w or e) takes its pad out to the middle of the gap beside the
+# device, clear of its own source and drain stubs [M2.b, V2.b]
+proc gate {inst term tr {side ""}} {
+    global TY GAP
+    lassign [pin $inst $term] xg y
+    set x $xg
+    if {$side ne ""} {
+        lassign [bbox $inst] x1 _ x2 _
+        set x [expr {$side eq "w" ? $x1 - $GAP / 2.0 : $x2 + $GAP / 2.0}]
+    }
     set s [expr {$TY($tr) > $y ? 1 : -1}]
     set yv [expr {$y + $s * 0.025}]
-    rect m1 [expr {$x-0.25}] [expr {$y - $s * 0.08}] [expr {$x+0.25}] [expr {$y + $s * 0.18}]
+    rect m1 [expr {min($x,$xg)-0.25}] [expr {$y - $s * 0.08}] [expr {max($x,$xg)+0.25}] [expr {$y + $s * 0.18}]
     rect via1 [expr {$x-0.1}] [expr {$yv-0.1}] [expr {$x+0.1}] [expr {$yv+0.1}]
-    rect m2 [expr {$x-0.1}] [expr {$yv-0.15}] [expr {$x+0.1}] [expr {$yv+0.15}]
-    sd $inst $term $tr
+    if {$s > 0} { rect m2 [expr {$x-0.1}] [expr {$yv-0.15}] [expr {$x+0.1}] [expr {$TY($tr)+0.15}]
+    } else { rect m2 [expr {$x-0.1}] [expr {$TY($tr)-0.15}] [expr {$x+0.1}] [expr {$yv+0.15}] }
+    via2at $x $TY($tr)
+    reach $tr $x
 }
 # Metal4 between tracks at x (Via3 on each)
 proc jump {x args} {
@@ -214,9 +223,10 @@ foreach t {vdda ibp} { track $t $y; set y [expr {$y + $PITCH}] }
 foreach d {DML DMR} { foreach t {D S G} { if {$t eq "G"} { gate $d G vss0 } else { sd $d $t vss0 } } }
 foreach d {XM3a XM3b} { sd $d S vss0; sd $d D nd1_m; gate $d G nc1_m }
 foreach d {XM4a XM4b} { sd $d S vss0; sd $d D nd2_m; gate $d G nc1_m }
-sd XM5 S nd1_c; sd XM5 D nc1_c; gate XM5 G vnc_c
-sd XM6 S nd2_c; sd XM6 D out_c; gate XM6 G vnc_c
-foreach d {DCL DCR} { sd $d S vss1; sd $d D vss1; gate $d G vss1 }
+# the cascodes' short gates leave sideways, outward, so the pair stays mirror-symmetric
+sd XM5 S nd1_c; sd XM5 D nc1_c; gate XM5 G vnc_c w
+sd XM6 S nd2_c; sd XM6 D out_c; gate XM6 G vnc_c e
+foreach {d side} {DCL w DCR e} { sd $d S vss1; sd $d D vss1; gate $d G vss1 $side }
 sd XMCD S vss1; sd XMCD D vnc_c; gate XMCD G vnc_c
 foreach d {XM1a XM1b} { sd $d S ntail_p; sd $d D nc1_p; gate $d G inp }
 foreach d {XM2a XM2b} { sd $d S ntail_p; sd $d D out_p; gate $d G inm }
