@@ -10,9 +10,10 @@ N_READY ?= 32
 sim: tools
 	signoff sim $(CONFIG) wake --corner tt
 
-# every check of the configuration, then the list of what is not met yet
-check: tools
-	signoff run $(CONFIG); rc=$$?; \
+# every check: each drawn block's own configuration (drc, lvs, its row, its planted layout fault),
+# then the macro's (every row, on the drawn blocks' extractions), then the list of what is not met
+check: tools layout
+	rc=0; for c in $(DRAWN:%=signoff/%.toml) $(CONFIG); do signoff run $$c || rc=1; done; \
 	echo "---- signoff/pending (not met yet, each with its reason) ----"; \
 	cat signoff/pending; exit $$rc
 
@@ -45,6 +46,6 @@ res:
 
 
 tools:
-	@for t in signoff ngspice iverilog vvp yosys python3; do \
+	@for t in signoff ngspice iverilog vvp yosys magic python3; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (see README, Set-up)"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2 (PDK_ROOT=$$PDK_ROOT)"; exit 1; }

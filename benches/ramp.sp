@@ -16,7 +16,7 @@
 * last exit, and vref_v 20 us after the return. A sequencer that keeps its state through the
 * dip raises READY with the supply, before the core has settled again, and vref_v is refused
 * (DR-8).
-* vos (V) shifts the threshold of the OTA's INP device (the +-3 sigma offset runs).
+* vos (V) is an offset source in series with the OTA's INP (inigap_vos): the +-3 sigma runs.
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
@@ -24,7 +24,6 @@
 .param vos=0
 .param vdip=0
 .csparam vdip={vdip}
-.csparam vos={vos}
 .csparam tramp={tramp}
 .csparam vddv={vdd}
 .param tret={vdip > 0 ? 18u : tramp}
@@ -37,7 +36,7 @@ VCK ck 0 PULSE(0 1 0.1u 1n 1n 124n 250n)
 BCKS cks 0 V = v(vdd)*v(ck)
 RCK cks clk 1k
 REN vdd en 1k
-XDUT vdd 0 en clk vref ready inigap
+XDUT vdd 0 en clk vref ready inigap_vos vos={vos}
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
@@ -53,9 +52,6 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 * of a nA to idd_pd (tt: 0.21 nA before it, 0.40 to 0.48 nA with it), on the safe side
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
-if vos ne 0
-  alter @n.xdut.x1.xota.xm1.nsg13_lv_pmos[delvto] = $&vos
-end
 save vref ready vdd
 let tstop = tret + 35u
 let t20 = tret + 20u

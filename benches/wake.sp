@@ -4,14 +4,13 @@
 *   t_ready_us     EN rise to READY (VDD/2)
 *   ready_margin_us  t_ready - t_settle (READY never precedes the settled output)
 *   vout_peak_v    highest VREF during the wake-up (DR-9: the output PMOS comes up off)
-* vos (V) shifts the threshold of the OTA's INP device: the +-3 sigma offset runs of the
-* design review (start-up must not let go into the false state). Figures are refused when
-* the final VREF is out of 0.5..0.7 V or READY is not high at the end.
+* vos (V) is an offset source in series with the OTA's INP (inigap_vos): the +-3 sigma offset
+* runs of the design review (start-up must not let go into the false state). Figures are
+* refused when the final VREF is out of 0.5..0.7 V or READY is not high at the end.
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
 .param vos=0
-.csparam vos={vos}
 .param t0=1u
 .csparam t0={t0}
 .csparam vddv={vdd}
@@ -22,7 +21,7 @@ VENS ens 0 PULSE(0 {vdd} {t0} 1n 1n 1 2)
 REN ens en 1k
 VCKS cks 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n)
 RCK cks clk 1k
-XDUT vdd 0 en clk vref ready inigap
+XDUT vdd 0 en clk vref ready inigap_vos vos={vos}
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
@@ -43,9 +42,6 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 * of a nA to idd_pd (tt: 0.21 nA before it, 0.40 to 0.48 nA with it), on the safe side
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
-if vos ne 0
-  alter @n.xdut.x1.xota.xm1.nsg13_lv_pmos[delvto] = $&vos
-end
 save vref ready
 tran 1n 20u 0 3n
 let half = vddv/2
