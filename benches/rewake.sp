@@ -3,21 +3,32 @@
 * running throughout; 10 pF cap_cmim load. Figures of the second wake-up, from its EN rise:
 *   t_settle_us, t_ready_us, ready_margin_us (READY must wait for the settled output again)
 * Final = mean VREF over the last 1 us. Refused when that is out of 0.5..0.7 V or READY is low.
+* ckstop = 1 stops the bench clock for the sleep (low from 13 us until 1 us before the second EN
+* rise), as a system that gates its clock while the reference sleeps would: a 1 ms sleep then has
+* no edges to resolve, and the longest step (tmax) may grow; the make target rewake-1ms runs it.
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
 .param tsleep=1u
 .param t1={13u+tsleep}
 .param tend={13u+tsleep+16u}
+.param ckstop=0
+.param tmax=3n
+.param tck={t1-1u}
 .csparam t1={t1}
 .csparam tend={tend}
 .csparam vddv={vdd}
+.csparam tmax={tmax}
 VDD vdd 0 {vdd}
 * EN and the bench clock (4 MHz) come from pulse sources with 1 ns edges through 1 kOhm, the
 * output resistance of a small on-chip driver: real edges, no ideal source on a pin
 VENS ens 0 PWL(0 0 1u 0 1.001u {vdd} 13u {vdd} 13.001u 0 {t1} 0 {t1+1n} {vdd})
 REN ens en 1k
-VCKS cks 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n)
+VCKS ckr 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n)
+* the clock's enable: 1 always, or with ckstop low from 13 us to tck (1 ns edges, while the
+* free clock is low, so no runt pulse), and the pin's clock the free clock times the enable
+VCKE cke 0 PWL(0 1 13.0u 1 13.001u {1-ckstop} {tck} {1-ckstop} {tck+1n} 1)
+BCK cks 0 V = v(ckr)*v(cke)
 RCK cks clk 1k
 XDUT vdd 0 en clk vref ready inigap
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
@@ -41,7 +52,7 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
 save vref ready
-tran 1n $&tend 0 3n
+tran 1n $&tend 0 $&tmax
 let half = vddv/2
 let tf0 = tend - 1u
 meas tran vfin avg v(vref) from=$&tf0 to=$&tend

@@ -502,3 +502,67 @@ Process spread of VA (DR-6)
 The dtmost bench measures one DTMOST unit at 27 C and Q1's current at the five corners: tt
 0.3365 V, ss 0.3754, ff 0.2959, sf 0.3162, fs 0.3559 V, -41 to +39 mV about tt (CI-A; CI-B the
 same). The architecture's estimate of about 40 mV (5% of Vref at ss and ff) is confirmed.
+
+Vref's process spread: the term and the bound (RV-5)
+----------------------------------------------------
+
+What moves Vref at the four outer corners (op bench, 27 C, 1.2 V, commit 0938e20, schematic
+and drawn blocks alike): ss +41.8 mV, ff -42.2, sf -38.6, fs +39.8 about tt's 0.5996 V.
+
+- The DTMOST's own step: VA of one unit moves -41 to +39 mV at ss and ff, and half as far at sf
+  and fs, because the kit's skewed corners set each MOS type midway between tt and its extreme
+  (read in the kit's lv MOS corner file: sf's PMOS dphibo 1.070 between tt's 0.905 and ff's
+  1.235). Vref takes it times R3/R2 (1.35): a = about 54 mV.
+- The term earlier called "an NMOS term" is the resistor corner. Scratch op runs with the kit's
+  lv MOS parameters mixed by hand (NMOS of one corner, PMOS of another, rppd typical) moved Vref
+  by 0.13 mV between NMOS ss, tt and ff; the corners pair ss and sf with rppd wcs, ff and fs with
+  bcs, and a higher rppd lowers the core current and VA: b = about -11 mV (wcs) and +13 mV (bcs).
+- Bound: the four corners give a + b, -(a + b), -a/2 + b and a/2 - b; the widest is least at
+  b = -a/4, where it is 0.75 a, that is +-41 mV today (the design sits near that optimum). The
+  row's +-30 mV needs a at most 40 mV, 32 mV with margin: a CTAT term whose process step is at
+  most about 5% of its 0 K value (the lv DTMOST's is 9%, VA0 = 0.44 +-0.04 V).
+- Three attempts are in doc/failures.md (F8): the core's current level (best 6.4%, not kept), a
+  junction (pnpMPA) core (step about 1 mV, but no headroom for the PMOS-input OTA and the
+  cascoded mirror at ss_cold), a thick-oxide DTMOST (VA0 0.682 V +-5.3%, predicts about +-4%,
+  also needs an NMOS-input OTA). The vref row stays on signoff/pending with its best figure.
+
+Mismatch: each matched group's share (RV-3)
+-------------------------------------------
+
+Sigma/mean of Vref over the mismatch row's 50 samples (tt, 27 C, 1.2 V) with only one group's
+mismatch on (every other device given mm_ok = 0), scratch runs of ``signoff sim signoff/inigap.toml
+op --samples 50`` on the schematics of commit 06e2c29:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - group
+     - share
+     - note
+   * - all devices (the row)
+     - 2.44%
+     - CI-C: 2.44%
+   * - mirror units XMREF, XMA, XMB, XMG (W/L 1.5u/3u)
+     - 2.47%
+     - the G output against A and B reaches Vref one to one
+   * - error OTA, all
+     - 1.05%
+     - its load XM3/XM4 0.96%, its pair XM1/XM2 0.58%, its cascodes 0.16%, its bias 0.01%;
+       Vref moves about 6 mV per mV of input offset (node B's small-signal resistance, R1 plus
+       Q2's in parallel with R2, is about twice node A's)
+   * - DTMOSTs Q1, Q2
+     - 0.41%
+     -
+   * - resistors
+     - 0.23%
+     -
+   * - buffer (vref_buf)
+     - 0.16%
+     -
+   * - cascodes XCA, XCB, XCG
+     - 0.12%
+     -
+   * - other bias devices, start-up, power headers
+     - 0.03%
+     -

@@ -62,11 +62,48 @@ block named, run with the kit's models at tt).
   current, against Q1's PTAT one) is the next issue's; a resistor of another TC was rejected
   (rhigh moves 25% over the corners and would move Vref by 5%).
 
-## F8. DTMOST spread over the process corners (DR-6, open)
+## F8. DTMOST spread over the process corners (DR-6, open; three attempts)
 - Seen: dtmost bench, VA at 27 C and Q1's current: tt 0.3365 V, ss 0.3754, ff 0.2959, sf 0.3162,
-  fs 0.3559 (-41 to +39 mV). Vref moves with R3/R2 x dVA, about +-53 mV (+-9%), so the 5% vref
-  row cannot be met untrimmed at ss and ff with this core; see signoff/pending.
-- Fix: not yet (next issue: corners).
+  fs 0.3559 (-41 to +39 mV). Vref at 27 C, 1.2 V (op bench, commit 0938e20): tt 0.5996 V, ss
+  0.6414 (+41.8 mV), ff 0.5574 (-42.2), sf 0.5610 (-38.6), fs 0.6394 (+39.8).
+- The term that the corners issue called "NMOS" is the resistor corner. In scratch runs of the op
+  bench with the kit's lv MOS parameters mixed by hand (NMOS of one corner, PMOS of another, the
+  model file unchanged, resistors typical) Vref moved 0.13 mV between NMOS ss, tt and ff, and
+  0.6526 V at PMOS ss against 0.6414 V in the ss_cold corner, which also takes rppd wcs. The
+  corners pair slow MOS with high rppd (ss and sf take wcs, ff and fs bcs): a higher rppd lowers
+  the core's current and with it VA (about -11 mV in Vref for wcs, +13 mV for bcs). The kit's
+  skewed corners also move each MOS type half as far as ss and ff do (sf's PMOS dphibo is 1.070,
+  midway between tt's 0.905 and ff's 1.235), so the DTMOST's own step is about +-1 at ss and ff
+  and -+0.5 at sf and fs, while the resistor step is +-1 at all four.
+- Bound (doc/design_review.rst, "Vref's process spread"): with a the DTMOST's share and b the
+  resistor's, the four outer corners give a + b (ss), -a - b (ff), -a/2 + b (sf) and a/2 - b (fs);
+  the widest is smallest at b = -a/4, where it is 0.75 a. Today a is about 54 mV (VA's step times
+  R3/R2 = 1.35) and b about -12 mV, close to that optimum: +-41 mV, against +-30 mV allowed.
+  Meeting 0.570 to 0.630 V needs a at most 40 mV (32 with margin), that is a CTAT term whose
+  process step is at most about 5% of its 0 K value, where the lv DTMOST's is 9% (VA0 about
+  0.44 V +-0.04 V).
+- Attempt 1, the core's current level (scratch: every rppd unit of res_array at half and twice
+  its length, op bench at the five corners, 27 C, 1.2 V, Vref not re-trimmed): twice the current
+  gives tt 0.7041 V, ss +5.0%, ff -5.0%, sf -6.4%, fs +5.9%; half the current gives tt 0.5319 V,
+  ss +8.3%, ff -8.6%, sf -6.5%, fs +6.5% (today: +7.0, -7.0, -6.4, +6.6%). The current density
+  moves the balance between a and b (a deeper moderate inversion at twice the current raises b)
+  but not below 0.75 a: at best 6.4%, against 5%. Not kept.
+- Attempt 2, a junction (pnpMPA, diode-connected) in place of the DTMOSTs (scratch deck, 0.25 uA):
+  VBE 0.701 V at 27 C, 0.815 V at -40 C (hbt wcs) and 0.816 V (typ): its process step is about
+  1 mV, so a VBE Banba would meet the row. But at ss_cold (1.08 V, -40 C, header A about 9 mV)
+  it leaves 0.256 V for the A and B branches' mirror and cascode (the budget asks 0.25 V), and the
+  PMOS-input OTA needs about 1.37 V above VSS with its inputs at 0.815 V: a VBE core needs an
+  NMOS-input OTA and a new headroom plan, an architecture change for a later issue. Not built.
+- Attempt 3, a thick-oxide DTMOST (sg13_hv_pmos, W/L 4/4, the dtmost bench at five corners):
+  VA 0.4959 V at 27 C, -0.621 mV/K, so VA0 0.682 V; its step over the corners is 0.648 to
+  0.720 V, +-5.3% of VA0 (the lv unit's +-9%), and its bow 6.7 to 10.6 mV (1.2% of VA0 at tt,
+  against 1.4%). With b = -a/4 that predicts about +-4% in Vref, inside the row, but VA at
+  ss_cold is about 0.57 V, so the PMOS-input OTA (VSG near 0.5 V cold plus its tail's 0.1 V)
+  needs about 1.17 V: again an NMOS-input OTA is needed. Not built in this issue: it changes the
+  core, the OTA and the layout of both; the next core issue's first candidate.
+- Result: the vref row stays on signoff/pending with the best figure (0.5574 to 0.6414 V at
+  27 C); the resistor-ratio trim that the specification names as later work is the product's
+  answer until a core of lower spread is built.
 
 ## F9. Transients with the sequencer on transistors stopped on 'timestep too small'
 - Seen: wake, ramp and rewake benches: ngspice stopped with 'Timestep too small ... trouble
