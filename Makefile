@@ -4,7 +4,7 @@ CONFIG  := signoff/inigap.toml
 N_PRE   ?= 16
 N_READY ?= 32
 
-.PHONY: sim check seq netlist res tools layout
+.PHONY: sim check seq netlist res tools layout crossings rewake-1ms
 
 # the wake-up at tt: t_settle_us, t_ready_us, ready_margin_us, vout_peak_v, vref_v
 sim: tools
@@ -39,6 +39,20 @@ build/gds/%.gds: layout/%.tcl
 	  || { tail -20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/gds/$*.magic.log; exit 1; }
 	python3 scripts/gds_post.py $@
+
+# outside CI: each block's shortest bench at the crossings of the ranges (signoff/crossings.toml);
+# the table goes to build/crossings.txt, and doc/design_review.rst records it
+crossings: tools layout
+	signoff sim signoff/crossings.toml op psrr loop_core loop_buf dtm_core_ptat gain res_array_ratio \
+	  -j 6 --out build/crossings 2>&1 | tee build/crossings.txt
+	signoff sim signoff/crossings.toml wake -j 6 --out build/crossings_wake 2>&1 | tee -a build/crossings.txt
+
+# outside CI: a second wake-up after a 1 ms sleep with the clock stopped (second review case 1),
+# at the cold corners and tt; the figures go to build/rewake_1ms.txt, doc/design_review.rst
+# records them
+rewake-1ms: tools layout
+	signoff sim $(CONFIG) rewake --corner tt,ss_cold,fs_cold --at tsleep=1m --at ckstop=1 \
+	  --at tmax=20n -j 3 --out build/rewake_1ms 2>&1 | tee build/rewake_1ms.txt
 
 # regenerate the resistor array (spice/res_array.spice)
 res:

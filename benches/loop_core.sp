@@ -40,6 +40,10 @@ VRI ready_i 0 {vdd}
 .nodeset v(xdut.xpwr.sx)={vdd} v(xdut.xpwr.rr)=0
 .options rshunt=1e12
 .control
+* when Newton, gmin and source stepping all fail (at -40 C and 1.08 V they do), ngspice finds
+* the point by a short transient: 10 ns steps for 10 us (its default 100 ns steps stopped on
+* 'timestep too small' at ss_cold on the drawn blocks' extraction, RV-15)
+optran 1 1 1 10n 10u 0
 op
 let vref0 = v(vref)
 let vbg = v(xdut.vbg)
@@ -47,6 +51,15 @@ let vos = v(xdut.vb) - v(xdut.va)
 let ok = (vbg gt 0.5) & (vbg lt 0.7) & (abs(vos) lt 5m) & (v(xdut.pre) lt v(vdd)/2) & (v(ready) gt v(vdd)/2)
 set ok_op = $&ok
 set vref_op = $&vref0
+* the settled check (RV-15): a 20 us transient from the point just found must move VREF and VBG
+* by under 0.1 mV, or the figures below would be taken about an unsettled point
+tran 10n 20u
+let drift_mv = maximum(abs(v(vref) - op1.vref0))*1000
+let drift_bg = maximum(abs(v(xdut.vbg) - op1.vbg))*1000
+let drift_mv = (drift_mv gt drift_bg) ? drift_mv : drift_bg
+echo "drift_mv = $&drift_mv"
+let ok2 = $ok_op & (drift_mv lt 0.1)
+set ok_op = $&ok2
 ac dec 40 10 100meg
 let tv = -v(vco)/v(vci)
 alter Vinj acmag=0
@@ -100,7 +113,7 @@ if $ok_op
     echo "loop_core: the phase stays above -180 deg up to 100 MHz: no gain margin in the sweep"
   end
 else
-  echo "loop_core: not in its working state: figures refused"
+  echo "loop_core: not in its working state or not settled: figures refused"
 end
 .endc
 .end

@@ -1,7 +1,9 @@
 * op: operating point of the whole macro, awake and settled (EN high, READY high, PRE low).
 * Prints vref_v and the headroom margins of the architecture's budget table. Refuses vref_v
 * (prints no value) when the circuit is not in its working state: VBG out of 0.5..0.7 V,
-* |VA - VB| over 5 mV (the core loop not regulating), PRE high or READY low.
+* |VA - VB| over 5 mV (the core loop not regulating), PRE high or READY low, or when the point
+* is not a settled one: a 20 us transient started from it moves VREF or VBG by more than 0.1 mV
+* (drift_mv, RV-15; a point from the transient fallback is judged the same way).
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
@@ -29,6 +31,10 @@ VRI ready_i 0 {vdd}
 .nodeset v(xdut.xpwr.sx)={vdd} v(xdut.xpwr.rr)=0
 .options rshunt=1e12
 .control
+* when Newton, gmin and source stepping all fail (at -40 C and 1.08 V they do), ngspice finds
+* the point by a short transient: 10 ns steps for 10 us (its default 100 ns steps stopped on
+* 'timestep too small' at ss_cold on the drawn blocks' extraction, RV-15)
+optran 1 1 1 10n 10u 0
 op
 let vref = v(vref)
 let vbg = v(xdut.vbg)
@@ -70,10 +76,20 @@ echo "hdr_b_drop_mv = $&hdr_b_drop_mv"
 let pre = v(xdut.pre)
 let rdy = v(ready)
 let ok = (vbg gt 0.5) & (vbg lt 0.7) & (abs(vos_mv) lt 5) & (pre lt v(vdd)/2) & (rdy gt v(vdd)/2)
+set ok_op = $&ok
+set vref_op = $&vref
+* the settled check: 20 us of transient from the point just found
+save vref xdut.vbg
+tran 10n 20u
+let drift = maximum(abs(v(vref) - op1.vref))*1000
+let drift_bg = maximum(abs(v(xdut.vbg) - op1.vbg))*1000
+let drift_mv = (drift gt drift_bg) ? drift : drift_bg
+echo "drift_mv = $&drift_mv"
+let ok = $ok_op & (drift_mv lt 0.1)
 if ok
-  echo "vref_v = $&vref"
+  echo "vref_v = $vref_op"
 else
-  echo "op: not in its working state (vbg $&vbg V, vos $&vos_mv mV, PRE $&pre V, READY $&rdy V): vref_v refused"
+  echo "op: not in its working state or not settled (vbg $&op1.vbg V, vos $&op1.vos_mv mV, PRE $&op1.pre V, READY $&op1.rdy V, drift $&drift_mv mV): vref_v refused"
 end
 .endc
 .end

@@ -5,7 +5,10 @@
 * Final = mean VREF over the last 1 us. Refused when that is out of 0.5..0.7 V or READY is low.
 * ckstop = 1 stops the bench clock for the sleep (low from 13 us until 1 us before the second EN
 * rise), as a system that gates its clock while the reference sleeps would: a 1 ms sleep then has
-* no edges to resolve, and the longest step (tmax) may grow; the make target rewake-1ms runs it.
+* no edges to resolve. The longest step is tmax (3 ns, F9) while the macro is awake; with ckstop
+* the run's tmax is 1 us and two grid sources (no load on the circuit) put a time point every
+* 3 ns over the first wake-up and the second, so only the quiet sleep takes long steps (a 20 ns
+* tmax throughout stopped on 'timestep too small' at 9.6 us). make rewake-1ms runs it.
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
@@ -15,10 +18,15 @@
 .param ckstop=0
 .param tmax=3n
 .param tck={t1-1u}
+* grid sources: breakpoints every 3 ns (rise and fall of a 6 ns triangle) from 0 to 13.5 us and
+* from 1 us before the second EN rise to the end; one pulse each without ckstop
+.param ngrid1={ckstop > 0.5 ? 2250 : 1}
+.param ngrid2={ckstop > 0.5 ? 2840 : 1}
+.param trun={ckstop > 0.5 ? 1u : tmax}
 .csparam t1={t1}
 .csparam tend={tend}
 .csparam vddv={vdd}
-.csparam tmax={tmax}
+.csparam trun={trun}
 VDD vdd 0 {vdd}
 * EN and the bench clock (4 MHz) come from pulse sources with 1 ns edges through 1 kOhm, the
 * output resistance of a small on-chip driver: real edges, no ideal source on a pin
@@ -31,6 +39,10 @@ VCKE cke 0 PWL(0 1 13.0u 1 13.001u {1-ckstop} {tck} {1-ckstop} {tck+1n} 1)
 BCK cks 0 V = v(ckr)*v(cke)
 RCK cks clk 1k
 XDUT vdd 0 en clk vref ready inigap
+VGR1 gr1 0 PULSE(0 1 0 3n 3n 0 6n {ngrid1})
+VGR2 gr2 0 PULSE(0 1 {tck} 3n 3n 0 6n {ngrid2})
+RGR1 gr1 0 1k
+RGR2 gr2 0 1k
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
 XL3 vref 0 cap_cmim w={wcl} l={wcl}
@@ -52,7 +64,7 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
 save vref ready
-tran 1n $&tend 0 $&tmax
+tran 1n $&tend 0 $&trun
 let half = vddv/2
 let tf0 = tend - 1u
 meas tran vfin avg v(vref) from=$&tf0 to=$&tend
