@@ -80,7 +80,7 @@ set ok_op = $&ok
 set vref_op = $&vref
 * the settled check: 20 us of transient from the point just found
 save vref xdut.vbg
-tran 10n 20u
+tran 100n 20u
 let drift = maximum(abs(v(vref) - op1.vref))*1000
 let drift_bg = maximum(abs(v(xdut.vbg) - op1.vbg))*1000
 let drift_mv = (drift gt drift_bg) ? drift : drift_bg

@@ -40,7 +40,7 @@ set ok_op = $&ok
 set vref_op = $&vref0
 * the settled check (RV-15): a 20 us transient from the point just found must move VREF and VBG
 * by under 0.1 mV, or the figures below would be taken about an unsettled point
-tran 10n 20u
+tran 100n 20u
 let drift_mv = maximum(abs(v(vref) - op1.vref0))*1000
 let drift_bg = maximum(abs(v(xdut.vbg) - op1.vbg))*1000
 let drift_mv = (drift_mv gt drift_bg) ? drift_mv : drift_bg

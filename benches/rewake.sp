@@ -18,10 +18,10 @@
 .param ckstop=0
 .param tmax=3n
 .param tck={t1-1u}
-* grid sources: breakpoints every 3 ns (rise and fall of a 6 ns triangle) from 0 to 13.5 us and
+* grid sources: breakpoints every 3 ns (a 12 ns trapezoid, 3 ns each side) from 0 to 13.5 us and
 * from 1 us before the second EN rise to the end; one pulse each without ckstop
-.param ngrid1={ckstop > 0.5 ? 2250 : 1}
-.param ngrid2={ckstop > 0.5 ? 2840 : 1}
+.param ngrid1={ckstop > 0.5 ? 1125 : 1}
+.param ngrid2={ckstop > 0.5 ? 1420 : 1}
 .param trun={ckstop > 0.5 ? 1u : tmax}
 .csparam t1={t1}
 .csparam tend={tend}
@@ -39,8 +39,8 @@ VCKE cke 0 PWL(0 1 13.0u 1 13.001u {1-ckstop} {tck} {1-ckstop} {tck+1n} 1)
 BCK cks 0 V = v(ckr)*v(cke)
 RCK cks clk 1k
 XDUT vdd 0 en clk vref ready inigap
-VGR1 gr1 0 PULSE(0 1 0 3n 3n 0 6n {ngrid1})
-VGR2 gr2 0 PULSE(0 1 {tck} 3n 3n 0 6n {ngrid2})
+VGR1 gr1 0 PULSE(0 1 0 3n 3n 3n 12n {ngrid1})
+VGR2 gr2 0 PULSE(0 1 {tck} 3n 3n 3n 12n {ngrid2})
 RGR1 gr1 0 1k
 RGR2 gr2 0 1k
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
