@@ -1,8 +1,8 @@
 # Inigap: make sim (the macro's wake-up at typical), make check (the whole sign-off).
 # signoff is the project's sign-off tool; only a last line SIGNOFF PASS is signed off.
 CONFIG  := signoff/inigap.toml
-N_PRE   ?= 16
-N_READY ?= 32
+N_PRE   ?= 10
+N_READY ?= 24
 
 .PHONY: sim check seq netlist res tools layout
 

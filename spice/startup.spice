@@ -18,10 +18,28 @@ XMKL nk VSS VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
 XMK nk X VC VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 * sleep clamp of VC: on while EN is low
 XMD VC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-* precharge source: 7x the core's 0.25 uA IBN copy (XMIBN, w 0.3u l 3u), 1.75 uA, into BOOST
-* through an NMOS switch on PRE; BOOST sits near 0.4 V so the switch has 0.8 V of drive at tt.
-* At ss_cold it passes 1.12 uA, not 2.14 uA: with PRE at 1.08 V it works as a source follower
-* there (review item RV-12, open; doc/design_review.rst)
-XMBST nbst VG VDDA VDDA sg13_lv_pmos w=2.1u l=3u ng=1 m=1
-XMSW nbst PRE BOOST VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* precharge source: XMBST, a copy of VG at 7x the core's 0.25 uA IBN copy (XMIBN, w 0.3u l 3u),
+* sources 1.75 uA into BOOST through the PMOS switch XMSW in its source. XMSW's gate is prb =
+* not PRE, so it has all of VDDA as drive: 1.65 to 1.67 uA at the five corners (scratch deck of
+* the source alone, VG from a 1.25 uA diode, BOOST at 0.5 V), 3 mV across it. The NMOS switch in
+* XMBST's drain that it replaces (gate at PRE) worked as a source follower at ss_cold and passed
+* 1.17 uA there (review item RV-12). Off (PRE low) it leaks at most 4.9 nA into BOOST (ff_hot),
+* 2% of IBN.
+* Inverter on VDDA; asleep VDDA and PRE are both at VSS, so it draws nothing. Its 0.15u/0.5u
+* pull-up charges prb and XCPB (0.5 pF cap_cmim) in about 50 ns when PRE falls: a slower edge
+* (0.15u/20u, about 1.5 us) spread the boost's end but moved VREF as far and settled later
+* (scratch wake decks at tt, ss_cold, fs_cold: 7.1 to 8.1 us against 4.8 us).
+XMIP prb PRE VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
+XMIN prb PRE VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XCPB prb VSS cap_cmim w=18u l=18u
+* XMSW 4u/0.5u: W/L 8 for a few mV at 1.75 uA; L = 0.5 um rather than 0.13 um for an off
+* leakage of nA, not tens of nA, at ff_hot
+XMSW nsw prb VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+XMBST BOOST VG nsw VDDA sg13_lv_pmos w=2.1u l=3u ng=1 m=1
+* charge dummy on VG: a PMOS with source and drain on prb, 1.4u/3u (2/3 of XMBST's gate area, the
+* share of a saturated channel). Its channel forms as prb rises while XMBST's vanishes, and the
+* reverse when PRE rises, so the end of the boost moves less charge on VG, the core's mirror
+* gate: at the boost's end VBG moved +22 mV in a scratch wake run at tt without it (with a trial
+* buffer, not this one) and +6 mV with it (this buffer); not yet compared on one buffer
+XMDY prb VG prb VDDA sg13_lv_pmos w=1.4u l=3u ng=1 m=1
 .ends startup

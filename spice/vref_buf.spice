@@ -11,7 +11,7 @@
 *                 stages scale by the same factor (7.5 simulated) and the phase margin holds
 *                 while boosted.
 *   park        : PARKB low parks N1 (and the mirror gate ND) at VDDB, so the output PMOS
-*                 comes up off when the header raises VDDB.
+*                 comes up off when the header raises VDDB, and holds OUT at VSS (XPO).
 *
 * Currents at the five signoff corners, I_IBN = 0.25 uA: tail 0.74 to 0.82 uA, sink 2.68 to
 * 2.74 uA, 3.42 to 3.56 uA from VDDB idle and 25.9 to 26.2 uA boosted (x7.5). The figures in
@@ -73,5 +73,17 @@ XCC  NZ  OUT cap_cmim w=63.2u l=63.2u
 * two leak alike.
 XMPK N1  PARKB VDDB VDDB sg13_lv_pmos w=8u l=0.3u ng=1 m=1
 XMPD ND  PARKB VDDB VDDB sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+* Park of OUT: the parked N1 rises with VDDB, and Cc couples that rise into OUT (Cc/(Cc+CL) of
+* VDDB: OUT stood at 0.45 V at tt, 10 pF, and the buffer first pulled it back down while VBG was
+* still at 0 V; DR-9). XPO holds OUT at VSS while PARKB is low, so OUT starts from 0 V and rises
+* once with VBG. pk = not PARKB, an inverter on VDDB (0.5u/0.5u each; it drives only XPO's
+* 2 um^2 of gate). XPO 4u/0.5u takes the coupled Cc dVDDB/dt (about 70 uA for the 0.1 us rise)
+* with OUT under 35 mV (scratch wake decks at tt, ss_cold, fs_cold). Awake its gate is at VSS;
+* asleep VDDB and pk are at VSS. With it, VREF was within 1 mV of final 2.3 us (tt, fs_cold)
+* and 3.2 us (ss_cold) after EN, before the boost ended, and its highest value before the end of
+* the boost was 0.601, 0.635 and 0.629 V (tt, ss_cold, fs_cold: each about its final value).
+XPKP pk  PARKB VDDB VDDB sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XPKN pk  PARKB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XPO  OUT pk    VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 
 .ends vref_buf
