@@ -48,11 +48,11 @@ crossings: tools layout
 	signoff sim signoff/crossings.toml wake -j 6 --out build/crossings_wake 2>&1 | tee -a build/crossings.txt
 
 # outside CI: a second wake-up after a 1 ms sleep with the clock stopped (second review case 1),
-# at the cold corners and tt; the figures go to build/rewake_1ms.txt, doc/design_review.rst
-# records them
+# at the cold corners and tt (about 40 minutes a run on a loaded machine); the figures go to
+# build/rewake_1ms.txt, and doc/design_review.rst records them
 rewake-1ms: tools layout
 	signoff sim $(CONFIG) rewake --corner tt,ss_cold,fs_cold --at tsleep=1m --at ckstop=1 \
-	  --at tmax=20n -j 3 --out build/rewake_1ms 2>&1 | tee build/rewake_1ms.txt
+	  -j 3 --out build/rewake_1ms 2>&1 | tee build/rewake_1ms.txt
 
 # regenerate the resistor array (spice/res_array.spice)
 res:
