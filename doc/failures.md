@@ -237,3 +237,44 @@ block named, run with the kit's models at tt).
   every bench, and the 1 TOhm floor in the transients too. CI-C: idd_pd at ss_cold 0.14 nA;
   7 of 130 .op/.ac/.dc points still came from the fallback (loop_buf boosted at ss_cold, op at
   ss_cold 1.08 V, temp at 1.08 V at three corners), none failed; open (RV-15).
+- Seen again on the drawn blocks' extraction (commit 0938e20, signoff sim of temp and loop_buf
+  at the five corners): the temp bench at ss_cold 1.08 V and loop_buf boosted at ss_cold gave no
+  value: Newton, gmin and source stepping failed, and ngspice's transient fallback (100 ns steps
+  for 10 us by default) stopped on 'timestep too small'; at ss_cold and fs_cold, 1.08 V and
+  -40 C, every point needed the fallback.
+- Fix (commit after 5ab01ce): the .op/.dc/.ac benches set the fallback to 10 ns steps for
+  10 us (optran 1 1 1 10n 10u 0), and op, psrr, loop_core and loop_buf then run a 20 us
+  transient from the point found and refuse their figures when VREF or VBG moves by 0.1 mV or
+  more (drift_mv). All 99 runs of op, temp, loop_buf, loop_core and psrr at the five corners
+  gave values; 16 used the fallback; the largest drift was 0.04 mV (loop_buf boosted). A
+  known-bad case (the fallback alone, cut to 4 us at tt) printed drift_mv 10.5 mV and was
+  refused, though its VBG (0.6001 V) and VA - VB passed the older checks. The slope term's
+  sense node sx still creeps after the fallback (idd_ua 13.09 to 13.68 uA between 10 and 50 us
+  of fallback at ss_cold), which no op row reads (idd_active comes from the supply bench).
+
+## F15. Ending the boost moves VREF whatever the ramp (RV-14, open)
+- Seen: wake bench at tt (commit 0938e20): VREF within 1 mV 2.48 us after EN, then a 37 mV
+  jump when PRE falls at 4.85 us, settled again at 6.27 us; vout_peak 0.708 V at tt, 0.668 V at
+  ss_cold, 0.715 V at fs_cold (limit 0.65 V).
+- Cause, two parts: (1) while parked, N1 rises with VDDB and the Miller capacitor lifted OUT to
+  0.45 V, which the buffer then pulled back down while VBG was still at 0 V (DR-9); (2) at the
+  boost's end N1 must rise by n UT ln 7.5 (about 73 mV), so Cc and N1's own capacitance (about
+  7 pF) need about 0.5 pC, which only the idle first stage supplies, at gm1 times the error:
+  the error's integral is about (Cc + C_N1) n UT (1 - 1/7.5)/gm1, some 22 mV us, whatever the
+  release's shape.
+- Attempts (wake bench, scratch harness of the signoff deck; t_settle/t_ready/margin us,
+  vout_peak V): a buffer with a slew-only boost and a fast switch edge: tt 6.10/8.85/2.75/0.676,
+  ss_cold 6.58/9.10/2.53/0.641 (VBG jumped 22 mV as the switch opened, BOOST decayed slowly and
+  unbalanced the slew helper); the same with a level-limited kick and a slow switch edge:
+  tt 8.31/8.85/0.54/0.605 (the kick's plateau was too low once the OTA loaded VC, the core took
+  4 us to come up); the first buffer with the output held at VSS while parked, a PMOS switch
+  with a 1.5 us edge and a charge dummy: tt 7.98/8.85/0.88/0.632, ss_cold 0.669 V (a ramped
+  release moved VREF as far, +32 mV, and took 3 us).
+- Fix so far (commit 7501af4): part 1 mended: XPO holds OUT at VSS while PARKB is low, so
+  VREF rises once with VBG and is within 1 mV 2.3 us (tt, fs_cold) and 3.2 us (ss_cold) after
+  EN, before the boost ends; the boost ends early (N_PRE 10, N_READY 24): wake tt 4.77 us,
+  ss_cold 4.95, ff_hot 4.71, sf_hot 5.91, fs_cold 4.08 us; vout_peak 0.640 (tt), 0.672
+  (ss_cold), 0.650 (ff_hot), 0.605 (sf_hot), 0.659 V (fs_cold). Part 2 is open: a second stage
+  whose current never changes, with the boost acting on slew alone, or a start-up that senses
+  the mirror current instead of VBG (VBG overshoots to 0.89 to 1.0 V as the kick lifts VC until
+  VBG reaches about 0.4 V) are the next candidates.
