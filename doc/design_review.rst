@@ -269,16 +269,21 @@ issue are listed with their state; the repairs made so far are named.
      - headroom rows only at 27 C
      - ota_out -0.082 V at ff_hot 125 C
      - degrades
-     - open (corners issue)
-     - ota_tail, buf_tail, vbg_stack, ota_out, hdr_a_drop
-     - not yet run at the corners' temperatures
+     - the five headroom rows run again at each corner's own temperature (rows ota_tail_t,
+       buf_tail_t, vbg_stack_t, ota_out_t, hdr_a_drop_t, at 1.08 and 1.32 V); F12 judged there
+     - ota_tail_t, buf_tail_t, vbg_stack_t, ota_out_t, hdr_a_drop_t
+     - scratch signoff sim on 0938e20: ota_out_t -0.082 V at ff_hot, 1.32 V, 125 C (open, on
+       signoff/pending with ota_out); the other four met (least: ota_tail_t 0.092 V, vbg_stack_t
+       0.188 V, buf_tail_t 0.262 V at ss_cold, 1.08 V, -40 C; hdr_a_drop_t 8.46 mV at fs_cold)
    * - RV-12
      - the boost switch works as a source follower at ss_cold
      - 1.12 uA instead of 2.14 uA
      - degrades
-     - open (corners issue); the start-up's comment now says so
+     - the boost source reaches BOOST through a PMOS switch in its source, driven by an
+       inverter of PRE on VDDA (commit 7501af4): 1.65 to 1.67 uA at the five corners, 3 mV
+       across it (scratch deck of the source alone); off it leaks at most 4.9 nA (ff_hot)
      - pm_buf_boost
-     - as DR-10
+     - met: 61.7 to 112.9 deg (start-up and buffer work, signoff sim at the five corners)
    * - RV-13
      - line regulation worst hot
      - 4.9 mV over 1.08 to 1.32 V at ff_hot 125 C
@@ -290,9 +295,14 @@ issue are listed with their state; the repairs made so far are named.
      - the end of the boost costs most of the wake-up
      - VREF jumps 37 mV as PRE falls at tt
      - degrades
-     - open (corners issue)
-     - wake, wake_typ
-     - as DR-11
+     - part mended (commit 7501af4): the parked output is held at VSS, so VREF settles before
+       the boost ends, and the boost ends earlier (N_PRE 10, N_READY 24); the jump at the
+       boost's end (30 to 40 mV) is open: its error integral is set by the idle first stage
+       (doc/failures.md, F15)
+     - wake, wake_typ, vout_peak
+     - wake 4.08 (fs_cold) to 5.91 us (sf_hot), tt 4.77 us; vout_peak 0.672 V at ss_cold and
+       0.659 V at fs_cold, open; wake_typ 4.77 us against 3 us, open (start-up and buffer
+       work, signoff sim and scratch harness)
    * - RV-15
      - operating points only from the transient fallback
      - loop_buf at ss_cold 20 pF: the fallback itself stopped (F14)
