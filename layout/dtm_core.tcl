@@ -15,13 +15,13 @@
 
 # ---- device sizes, as in spice/dtm_core.spice (um); a size change there changes only these ----
 set Q_W   4.0 ;  set Q_L   4.0    ;# XQ1, XQ2_1..8: DTMOST unit
-set MIR_W 1.5 ;  set MIR_L 3.0    ;# XMREF, XMA, XMB, XMG: matched mirror (and its dummies)
+set MIR_W 5.0 ;  set MIR_L 10.0   ;# XMREF, XMA, XMB, XMG: matched mirror (and its dummies)
 set CAS_W 4.0 ;  set CAS_L 2.0    ;# XCA, XCB, XCG: cascodes (and their dummies)
 set DRV_W 1.0 ;  set DRV_L 2.0    ;# XMDRV: NMOS driver
-set BS_W  0.3 ;  set BS_L  3.0    ;# XMBS, XMIBN: bias branch PMOS
+set BS_W  1.0 ;  set BS_L 10.0    ;# XMBS, XMIBN: bias branch PMOS
 set NB_W  1.0 ;  set NB_L  4.0    ;# XMNB, XMNP, XMNC: bias branch NMOS
 set PB_W  2.0 ;  set PB_L  4.0    ;# XMPB: OTA tail reference diode
-set PC_W  0.5 ;  set PC_L 10.0    ;# XMPC: cascode bias diode
+set PC_W  0.5 ;  set PC_L 15.0    ;# XMPC: cascode bias diode
 
 # ---- drawing pitches (um) ----
 set TW  0.30   ;# Metal2/Metal3 track width: at most 0.39, so the narrow-line spacing rules apply

@@ -10,18 +10,21 @@
 # vertical Metal2 stub to a horizontal Metal3 track of its net in the channel next to it; tracks
 # of one net in two channels are joined by vertical Metal4. In each channel the stubs from the
 # row below end on the lower tracks and those from the row above on the upper ones, so no two
-# stubs of different rows meet. The 8 pF Cc (cap_cmim, Metal5 bottom plate on VSS, TopMetal1
-# top plate on OUT) covers the whole block; its Metal5 plate shields the wiring beneath it.
+# stubs of different rows meet. The 8 pF Cc (cap_cmim, Metal5 bottom plate on nz, TopMetal1
+# top plate on OUT) sits centred over the rows and shields the wiring beneath it; nz goes to VSS
+# through the zero resistor RZ, two rppd bars east of the rows (scripts/gds_post.py adds their
+# EXTBlock).
 
 # ---- device sizes, from spice/err_ota.spice (change them here only) ----
-set W_IN 10.0 ; set L_IN 4.0   ;# XM1, XM2 input pair, each drawn as two halves (ABBA)
-set W_LD 2.0  ; set L_LD 10.0  ;# XM3, XM4 load mirror, each two halves (ABBA), dummies at the ends
+set W_IN 14.0 ; set L_IN 5.6   ;# XM1, XM2 input pair, each drawn as two halves (ABBA)
+set W_LD 3.0  ; set L_LD 15.0  ;# XM3, XM4 load mirror, each two halves (ABBA), dummies at the ends
 set W_CS 4.0  ; set L_CS 0.5   ;# XM5, XM6 cascodes, side by side between dummies
 set W_T 2.0   ; set L_T 4.0    ;# XMT tail, one finger
 set M_T 6                      ;# XMT: m fingers on one diffusion (parallel devices for LVS)
 set W_CP 2.0  ; set L_CP 4.0   ;# XMCP cascode-bias source (an IBP copy)
 set W_CD 0.6  ; set L_CD 20.0  ;# XMCD cascode-bias diode
 set CC_W 73.0 ; set CC_L 73.0  ;# XCC cap_cmim (5329 um^2, under the 5625 um^2 of MIM.g)
+set W_RZ 0.5  ; set L_RZ 40.0  ;# XRZ1, XRZ2 rppd, in series from Cc's bottom plate (nz) to VSS
 
 # ---- spacings used by hand (IHP SG13G2 rule names in brackets) ----
 set GAP 1.0      ;# between device boxes in a row (poly, Activ and Metal spacing with room)
@@ -285,12 +288,8 @@ shift XCC [expr {$cx - [lindex $cb 0]}] [expr {$cy - [lindex $cb 1]}]
 lassign [bbox XCC] cx1 cy1 cx2 cy2
 # the kit's cmim: bottom plate (Metal5) 0.6 um past the MIM, top plate (TopMetal1) 0.2 inside
 set tp [expr {$cx2 - 0.8}]
-# VSS up to the bottom plate: Via4 on the VSS Metal4 between the two substrate rails
+# the bottom plate is nz: it goes to VSS through XRZ1 and XRZ2 (drawn east of the block below)
 set xv [expr {$xl - 0.8}]
-set yv [expr {($TY(vss0) + $TY(vss1)) / 2.0}]
-rect m4 [expr {$xv-0.15}] [expr {$yv-0.15}] [expr {$xv+0.15}] [expr {$yv+0.15}]
-rect m5 [expr {$xv-0.31}] [expr {$yv-0.31}] [expr {max($xv + 0.31, $cx1 + 1.0)}] [expr {$yv+0.31}]
-rect via4 [expr {$xv-0.1}] [expr {$yv-0.1}] [expr {$xv+0.1}] [expr {$yv+0.1}]
 # OUT up to the top plate, outside the bottom plate: Via3, Via4, TopVia1 side by side, then
 # TopMetal1 (1.64 um, TM1.a) back over the plate
 set xs [expr {$cx2 + 1.6}]
@@ -301,6 +300,53 @@ rect m5 [expr {$xs+0.45}] [expr {$yo-0.31}] [expr {$xs+1.91}] [expr {$yo+0.31}]
 rect via4 [expr {$xs+0.5}] [expr {$yo-0.1}] [expr {$xs+0.7}] [expr {$yo+0.1}]
 rect m6 [expr {$tp - 2.0}] [expr {$yo-0.82}] [expr {$xs+1.6+0.82}] [expr {$yo+0.82}]
 rect via5 [expr {$xs+1.29}] [expr {$yo-0.31}] [expr {$xs+1.91}] [expr {$yo+0.31}]
+
+# ---- RZ: two vertical rppd bars east of the OUT stack, in series: XRZ1's lower head takes nz
+# up to Metal5 and west into the bottom plate, the upper heads are joined in Metal1, and XRZ2's
+# lower head goes up a Metal2 riser to the VSS Metal3 track (vss0), which is drawn out to it ----
+set rzopt {bar 0 guard 0 vias 0 doports 0}
+set xrz [expr {max($xs + 4.0, $xr + 3.0)}]
+set yrz [expr {$cy1 + 1.0}]
+foreach i {1 2} {
+    set b [dev XRZ$i rppd 0 0 w $W_RZ l $L_RZ {*}$rzopt]
+    set bw [expr {[lindex $b 2] - [lindex $b 0]}]
+    shift XRZ$i [expr {$xrz - [lindex $b 0]}] [expr {$yrz - [lindex $b 1]}]
+    set xrz [expr {$xrz + $bw + 0.48}]
+}
+# a head's Metal1: the Metal1 of the bar's lower or upper fifth
+proc head {inst side} {
+    lassign [bbox $inst] x1 y1 x2 y2
+    set h [expr {($y2 - $y1) / 5.0}]
+    if {$side eq "bot"} { box values [q $x1]um [q $y1]um [q $x2]um [q [expr {$y1 + $h}]]um
+    } else { box values [q $x1]um [q [expr {$y2 - $h}]]um [q $x2]um [q $y2]um }
+    select clear
+    select area m1
+    lassign [select bbox] a b c d
+    select clear
+    return [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
+}
+lassign [head XRZ1 bot] xa ya
+lassign [head XRZ1 top] xb yb
+lassign [head XRZ2 top] xc yc
+lassign [head XRZ2 bot] xd yd
+puts "err_ota: RZ heads $xa $ya / $xb $yb / $xc $yc / $xd $yd"
+# upper heads joined
+rect m1 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xc + 0.15}] [expr {$yb + 0.15}]
+# nz: Via1..Via4 on XRZ1's lower head, then Metal5 west into the bottom plate
+rect via1 [expr {$xa-0.1}] [expr {$ya-0.1}] [expr {$xa+0.1}] [expr {$ya+0.1}]
+rect m1 [expr {$xa-0.15}] [expr {$ya-0.15}] [expr {$xa+0.15}] [expr {$ya+0.15}]
+# each pad 0.4 um square for the least metal area [M2.d, M3.d, M4.d 0.144 um^2]
+foreach l {m2 m3 m4} { rect $l [expr {$xa-0.2}] [expr {$ya-0.2}] [expr {$xa+0.2}] [expr {$ya+0.2}] }
+via2at $xa $ya
+via3at $xa $ya
+rect via4 [expr {$xa-0.1}] [expr {$ya-0.1}] [expr {$xa+0.1}] [expr {$ya+0.1}]
+rect m5 [expr {$cx2 - 1.0}] [expr {$ya-0.31}] [expr {$xa+0.31}] [expr {$ya+0.31}]
+# VSS: Via1 on XRZ2's lower head, a Metal2 riser up to vss0, Via2 onto the track
+rect via1 [expr {$xd-0.1}] [expr {$yd-0.1}] [expr {$xd+0.1}] [expr {$yd+0.1}]
+rect m1 [expr {$xd-0.15}] [expr {$yd-0.15}] [expr {$xd+0.15}] [expr {$yd+0.15}]
+rect m2 [expr {$xd-0.15}] [expr {$yd-0.15}] [expr {$xd+0.15}] [expr {$TY(vss0)+0.15}]
+via2at $xd $TY(vss0)
+reach vss0 $xd
 
 # ---- the Metal3 tracks, then the ports on them (in the .subckt's order): the left-hand ones
 # at the block's left edge, OUT at its right, each label on bare Metal3 ----

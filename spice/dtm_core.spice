@@ -11,19 +11,26 @@
 .subckt dtm_core VDDA VSS VC VA VB QB VBG IBP IBN VG
 
 * --- driver and reference ---
-* driver: W/L 1/2 puts VC near 0.34 V at 1.25 uA, inside the OTA's output range at four corners;
-* at ff_hot VC sits 13 mV under the cascoded load's floor. L = 3 and 4 um cured that but raised
-* the TC at tt from 85 to 109 and 120 ppm/C, so L stays 2 um (doc/failures.md, F12)
+* driver: W/L 1/2 puts VC near 0.34 V at 1.3 uA, inside the OTA's output range at four corners;
+* at ff_hot, 27 C, VC sits up to 4 mV under the cascoded load's floor (1.32 V), and at 125 C
+* 30 to 80 mV under it at tt, sf_hot and ff_hot. L = 3 and 4 um cured that at 27 C but raised the
+* TC at tt from 85 to 109 and 120 ppm/C (the OTA's systematic offset drift over temperature
+* changes, which R2/R1 was set with), so L stays 2 um (doc/failures.md, F12)
 XMDRV VG VC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
-* reference diode: the same 1.5u/3u unit as the mirror outputs (1:1), 4.5 um^2, so sigma(VT)
-* is about 1 mV by the kit's 2.2 mV*um; W/L 0.5 at 1.25 uA keeps it near moderate inversion,
-* at a VSG of about 0.59 V at tt, 1.2 V (VG 0.608 V in loop_buf's operating point)
-XMREF VG VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
+* reference diode: the same 5u/10u unit as the mirror outputs (1:1). 50 um^2 gives sigma(VT)
+* 0.31 mV by the kit's 2.2 mV*um; W/L 0.5 at 1.3 uA sits in moderate inversion (gm/Id about 7.4
+* /V at tt) at a VSG of about 0.59 V at tt, 1.2 V, so an output's current error is about 0.25%
+* (VT 0.23%, width 0.08%, mobility 0.05%). Its 0.4 pF of gate a unit puts the VG pole near the
+* core loop's crossing; the error OTA's zero (XRZ1, XRZ2) holds the phase margin (above 60 deg)
+XMREF VG VG VDDA VDDA sg13_lv_pmos w=5u l=10u ng=1 m=1
 
 * --- three matched cascoded mirror outputs, each its own instance ---
-XMA  na VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
-XMB  nb VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
-XMG  ng VG VDDA VDDA sg13_lv_pmos w=1.5u l=3u ng=1 m=1
+* A and B errors reach Vref through R3/(Z_B - Z_A), as the OTA's offset does (6.7 to 7.0 mV of
+* Vref a mV over the corners), so the units are sized for matching (review item RV-3: 1.5u/3u
+* units gave 2.2% of Vref's 2.4% sigma)
+XMA  na VG VDDA VDDA sg13_lv_pmos w=5u l=10u ng=1 m=1
+XMB  nb VG VDDA VDDA sg13_lv_pmos w=5u l=10u ng=1 m=1
+XMG  ng VG VDDA VDDA sg13_lv_pmos w=5u l=10u ng=1 m=1
 * cascodes: W/L 2/1, low current density so each needs little VSD; they hold the mirror
 * VSD equal on all three outputs, which sets the supply rejection of VBG (DR-3)
 XCA  VA  VCAS na VDDA sg13_lv_pmos w=4u l=2u ng=1 m=1
@@ -46,17 +53,19 @@ XQ2_7 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 XQ2_8 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 
 * --- bias branch (DR-2): 0.25 uA each, all from the core's own current ---
-* W/L 0.3/3, a fifth of the unit's 0.5, gives I/5 = 0.25 uA; bias currents need no matching
-XMBS nbias VG VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
+* W/L 1/10, a fifth of the unit's 0.5 on the unit's L, gives I/5 = 0.25 uA; bias currents need
+* no matching
+XMBS nbias VG VDDA VDDA sg13_lv_pmos w=1u l=10u ng=1 m=1
 XMNB nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 * OTA tail reference: NMOS sinks 0.25 uA from a PMOS diode at IBP (the OTA tail is 6x it)
 XMNP IBP nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPB IBP IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=1
-* cascode bias: a PMOS diode at 8x the cascodes' current density (0.25 uA in W/L 0.05 against
-* 1.25 uA in W/L 2) puts VCAS about 0.15 V below what the cascodes need, which is the
-* mirror outputs' VSD
+* cascode bias: a PMOS diode at 12x the cascodes' current density (0.25 uA in W/L 0.033
+* against 1.3 uA in W/L 2) puts VCAS about 0.28 V below what the cascodes need, which is the
+* mirror outputs' VSD (0.28 V at tt, 1.2 V: the 5u/10u units' saturation, gm/gds about 50); the
+* VBG cascode keeps about 0.17 V at ss_cold, 1.08 V (vbg_stack)
 XMNC VCAS nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMPC VCAS VCAS VDDA VDDA sg13_lv_pmos w=0.5u l=10u ng=1 m=1
-* buffer bias: 0.25 uA sourced into IBN (the buffer's NMOS diode sits near 0.4 V)
-XMIBN IBN VG VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
+XMPC VCAS VCAS VDDA VDDA sg13_lv_pmos w=0.5u l=15u ng=1 m=1
+* buffer bias: 0.25 uA sourced into IBN (the buffer's NMOS diode sits near 0.4 V); W/L 1/10 as XMBS
+XMIBN IBN VG VDDA VDDA sg13_lv_pmos w=1u l=10u ng=1 m=1
 .ends dtm_core

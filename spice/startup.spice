@@ -18,10 +18,13 @@ XMKL nk VSS VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
 XMK nk X VC VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 * sleep clamp of VC: on while EN is low
 XMD VC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-* precharge source: 7x the core's 0.25 uA IBN copy (XMIBN, w 0.3u l 3u), 1.75 uA, into BOOST
+* precharge source: 7x the core's 0.25 uA IBN copy in W/L (XMIBN, w 1u l 10u: W/L 0.1 against
+* 0.7 here), 1.75 uA, into BOOST
 * through an NMOS switch on PRE; BOOST sits near 0.4 V so the switch has 0.8 V of drive at tt.
 * At ss_cold it passes 1.12 uA, not 2.14 uA: with PRE at 1.08 V it works as a source follower
-* there (review item RV-12, open; doc/design_review.rst)
+* there (review item RV-12, open; doc/design_review.rst). XMBST stays on L 3u: a copy on the
+* mirror unit's L (7u/10u) hung 11x the gate and 3x the drain overlap on VG, and its release
+* slowed the wake-up at sf_hot from 7.45 to 9.30 us (READY 0.19 us early)
 XMBST nbst VG VDDA VDDA sg13_lv_pmos w=2.1u l=3u ng=1 m=1
 XMSW nbst PRE BOOST VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends startup
