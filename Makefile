@@ -2,7 +2,7 @@
 # signoff is the project's sign-off tool; only a last line SIGNOFF PASS is signed off.
 CONFIG  := signoff/inigap.toml
 N_PRE   ?= 10
-N_READY ?= 24
+N_READY ?= 28
 
 .PHONY: sim check seq netlist res tools layout crossings rewake-1ms
 

@@ -11,7 +11,7 @@ VVBG vbg 0 0.6
 .control
 * the unit counts of scripts/gen_res_array.py
 let n_r1 = 23
-let n_r2 = 33
+let n_r2 = 34
 op
 let r2a = v(va)/(-i(vva))
 let r1 = (v(vb) - v(qb))/i(vqb)

@@ -23,9 +23,10 @@ VRI ready_i 0 {vdd}
 .options rshunt=1e12
 .control
 * when Newton, gmin and source stepping all fail (at -40 C and 1.08 V they do), ngspice finds
-* the point by a short transient: 10 ns steps for 10 us (its default 100 ns steps stopped on
-* 'timestep too small' at ss_cold on the drawn blocks' extraction, RV-15)
-optran 1 1 1 10n 10u 0
+* the point by a short transient: 10 ns steps for 40 us (its default 100 ns steps stopped on
+* 'timestep too small' at ss_cold on the drawn blocks' extraction, RV-15; 10 us left loop_buf
+* boosted at ss_cold unsettled with the larger mirror units, review of the change RC-2)
+optran 1 1 1 10n 40u 0
 dc temp -40 125 5
 let vref = v(vref)
 let vbg = v(xdut.vbg)

@@ -24,7 +24,7 @@ set M_T 6                      ;# XMT: m fingers on one diffusion (parallel devi
 set W_CP 2.0  ; set L_CP 4.0   ;# XMCP cascode-bias source (an IBP copy)
 set W_CD 0.6  ; set L_CD 20.0  ;# XMCD cascode-bias diode
 set CC_W 73.0 ; set CC_L 73.0  ;# XCC cap_cmim (5329 um^2, under the 5625 um^2 of MIM.g)
-set W_RZ 0.5  ; set L_RZ 40.0  ;# XRZ1, XRZ2 rppd, in series from Cc's bottom plate (nz) to VSS
+set W_RZ 0.5  ; set L_RZ 33.0  ;# XRZ1, XRZ2 rppd, in series from Cc's bottom plate (nz) to VSS
 
 # ---- spacings used by hand (IHP SG13G2 rule names in brackets) ----
 set GAP 1.0      ;# between device boxes in a row (poly, Activ and Metal spacing with room)

@@ -12,9 +12,9 @@
 set unit_w   0.5     ;# rppd w of every unit
 set unit_l   20      ;# rppd l of a whole unit (about 10.3 kOhm typical)
 set n_r1     23      ;# R1,  VB..QB:  whole units
-set n_r2     33      ;# R2A, VA..VSS and R2B, VB..VSS: whole units each
-set n_r3     44      ;# R3,  VBG..VSS: whole units
-set r3_tail  8.0     ;# l of R3's last, shorter unit (0 = none): R3 = 44 + 8/20 units
+set n_r2     34      ;# R2A, VA..VSS and R2B, VB..VSS: whole units each
+set n_r3     45      ;# R3,  VBG..VSS: whole units
+set r3_tail  10.0    ;# l of R3's last, shorter unit (0 = none): R3 = 45 + 10/20 units
 set n_dummy  1       ;# dummy units at each end of the row
 
 # ---- drawing rules (um) ----

@@ -28,19 +28,20 @@
 // (to READY_I the same with N_READY), by where in the period the release falls. A release
 // within sync1's recovery window before an edge may instead be counted from the next edge: up
 // to (2+N) periods plus that window and sync1's resolution time. At the 4 MHz bench clock
-// (250 ns) and the defaults N_PRE = 10, N_READY = 24: PRE_DONE 2.75 to 3.0 us and READY_I
-// 6.25 to 6.5 us after RST_N rises. N_READY was 36 until the wake bench at ss_cold gave READY at
+// (250 ns) and the defaults N_PRE = 10, N_READY = 28: PRE_DONE 2.75 to 3.0 us and READY_I
+// 7.25 to 7.5 us after RST_N rises. N_READY was 36 until the wake bench at ss_cold gave READY at
 // 10.6 us after EN (doc/failures.md, F13), then 32 with N_PRE 16; with the boost's new switch
 // and the parked output held at VSS, VREF settles before the boost ends at the slowest corner,
-// so PRE falls after 10 counts and READY comes after 24 (wake bench: ready_margin at least
-// 1.20 us, at sf_hot, in the start-up and buffer work of 2026-12-26).
+// so PRE falls after 10 counts; READY came after 24 until the zero resistor in the core loop's
+// compensation slowed the core's final approach at sf_hot (ready_margin -0.02 us, review of that
+// change, RC-1), so it comes after 28.
 // Flop count: 2 + clog2(N_READY) + 2 (nine at the defaults).
 
 `timescale 1ns/1ps
 
 module wake_seq #(
     parameter int N_PRE   = 10,   // cycles of the synchronised count until PRE_DONE
-    parameter int N_READY = 24    // cycles of the synchronised count until READY_I
+    parameter int N_READY = 28    // cycles of the synchronised count until READY_I
 ) (
     input  logic CLK,
     input  logic RST_N,      // from pwr_hdr: low while EN is low or VDDD is not good

@@ -8,7 +8,7 @@ each unit is its own instance so that each draws its own mismatch.
 import sys
 
 WU, LU = "0.5u", "20u"          # one unit: about 10.3 kOhm at 27 C typical
-R1, R2, R3 = 23, 33, 44.4       # R1 = VB..QB, R2a = VA..VSS, R2b = VB..VSS, R3 = VBG..VSS
+R1, R2, R3 = 23, 34, 45.5       # R1 = VB..QB, R2a = VA..VSS, R2b = VB..VSS, R3 = VBG..VSS
 # R3 may end in a fraction: whole units and one shorter unit of the same width (Vref fine step)
 if len(sys.argv) == 4:
     R1, R2, R3 = int(sys.argv[1]), int(sys.argv[2]), float(sys.argv[3])

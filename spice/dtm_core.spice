@@ -3,7 +3,7 @@
 *   VC  : gate of the NMOS driver, from the error OTA (the core loop is broken here by loop_core)
 *   VA, VB, QB, VBG : nodes of res_array (VA = Q1, QB = Q2's sources, VBG = 0.6 V output)
 *   IBP : gate of the OTA's PMOS tail (a PMOS diode here, 0.25 uA)
-*   IBN : 0.25 uA sourced into the buffer's NMOS bias diode
+*   IBN : about 0.3 uA sourced into the buffer's NMOS bias diode
 *   VG  : the mirror gate, taken out for the start-up's precharge current source
 * The OTA holds VA = VB; the driver pulls the diode-connected PMOS reference so VG sits one VSG
 * below VDDA at every supply (DR-1). Three matched cascoded outputs feed A, B and VBG.
@@ -66,6 +66,7 @@ XMPB IBP IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=1
 * VBG cascode keeps about 0.17 V at ss_cold, 1.08 V (vbg_stack)
 XMNC VCAS nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPC VCAS VCAS VDDA VDDA sg13_lv_pmos w=0.5u l=15u ng=1 m=1
-* buffer bias: 0.25 uA sourced into IBN (the buffer's NMOS diode sits near 0.4 V); W/L 1/10 as XMBS
+* buffer bias: I/5 sourced into IBN, W/L 1/10 as XMBS; 0.30 uA at tt (review of the change,
+* RC-9), above I/5 because its VSD (VDDA less the buffer's diode, about 0.4 V) exceeds the diode's
 XMIBN IBN VG VDDA VDDA sg13_lv_pmos w=1u l=10u ng=1 m=1
 .ends dtm_core
