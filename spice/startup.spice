@@ -18,8 +18,11 @@ XMKL nk VSS VDDA VDDA sg13_lv_pmos w=0.3u l=3u ng=1 m=1
 XMK nk X VC VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 * sleep clamp of VC: on while EN is low
 XMD VC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-* precharge source: XMBST, a copy of VG at 7x the core's 0.25 uA IBN copy (XMIBN, w 0.3u l 3u),
-* sources 1.75 uA into BOOST through the PMOS switch XMSW in its source. XMSW's gate is prb =
+* precharge source: XMBST, a copy of VG at 7x the core's 0.25 uA IBN copy in W/L (XMIBN, w 1u
+* l 10u: W/L 0.1 against 0.7 here), sources 1.75 uA into BOOST through the PMOS switch XMSW in its
+* source. XMBST stays on L 3u: a copy on the mirror unit's L (7u/10u) hung 11x the gate and 3x the
+* drain overlap on VG, and its release slowed the wake-up at sf_hot from 7.45 to 9.30 us (READY
+* 0.19 us early; core-loop work of 2026-12-26, before the PMOS switch). XMSW's gate is prb =
 * not PRE, so it has all of VDDA as drive: 1.65 to 1.67 uA at the five corners (scratch deck of
 * the source alone, VG from a 1.25 uA diode, BOOST at 0.5 V), 3 mV across it. The NMOS switch in
 * XMBST's drain that it replaces (gate at PRE) worked as a source follower at ss_cold and passed
