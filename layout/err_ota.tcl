@@ -11,9 +11,11 @@
 # of one net in two channels are joined by vertical Metal4. In each channel the stubs from the
 # row below end on the lower tracks and those from the row above on the upper ones, so no two
 # stubs of different rows meet. The 8 pF Cc (cap_cmim, Metal5 bottom plate on nz, TopMetal1
-# top plate on OUT) sits centred over the rows and shields the wiring beneath it; nz goes to VSS
-# through the zero resistor RZ, two rppd bars east of the rows (scripts/gds_post.py adds their
-# EXTBlock).
+# top plate on OUT) sits centred over the rows; nz goes to VSS through the zero resistor RZ, two
+# rppd bars east of the rows (scripts/gds_post.py adds their EXTBlock). The bottom plate is nz,
+# not VSS, so it does not shield the wiring under it: the extraction couples nz to ntail (7.6 fF),
+# nc1 (5.6 fF) and the inputs (about 1.4 fF each), which every extracted run includes (review of
+# the core-loop change, RC-9).
 
 # ---- device sizes, from spice/err_ota.spice (change them here only) ----
 set W_IN 14.0 ; set L_IN 5.6   ;# XM1, XM2 input pair, each drawn as two halves (ABBA)
