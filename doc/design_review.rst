@@ -576,3 +576,100 @@ op --samples 50`` on the schematics of commit 06e2c29:
    * - other bias devices, start-up, power headers
      - 0.03%
      -
+
+Review of the core-loop change (RC-1 to RC-12)
+----------------------------------------------
+
+Change: matched mirror units 5u/10u (from 1.5u/3u) for the mismatch row, made stable by a new
+term in the core loop's compensation, a zero resistor RZ in series with the OTA's 8 pF Cc;
+cascode bias XMPC 0.5u/15u; OTA pair 14u/5.6u and load 3u/15u. Reviewed by a helper that had no
+part in it, on a copy of commit d576427 merged onto 5ab01ce, before it landed (signoff sim of
+op, temp, psrr, loop_core, loop_buf, wake and ramp at the corners named below, scratch decks for
+device points, RZ at its resistor corners and a 100 nA step into VC). What landed (commit
+40150bc) takes the fixes marked below; figures after the fixes are from signoff sim of that
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - id
+     - failing case and figure (as reviewed)
+     - severity
+     - fix or disposition
+     - covered by, latest result
+   * - RC-1
+     - wake at sf_hot: ready_margin -0.021 us (settled 7.125 us, READY 7.105 us), -0.101 us
+       with -1.5 mV of offset; the start-up kick's current lands on RZ and steps VC by about
+       0.1 V, VBG overshoots to 0.695 V and approaches slowly
+     - blocks
+     - N_READY 24 to 28 (READY 1 us later); keeping the kick's current out of RZ is open
+     - ready_order, ready_time at every corner (wake); see the CI run
+   * - RC-2
+     - loop_buf boosted at ss_cold: the point from the 10 us transient fallback drifted
+       0.275 mV, so pm_buf_boost had no figure there
+     - blocks
+     - the fallback runs 40 us (optran 1 1 1 10n 40u 0) in op, temp, psrr, loop_core, loop_buf
+     - pm_buf_boost: 62.1 to 113.7 deg, all 15 runs (signoff sim of 40150bc)
+   * - RC-3
+     - gain margin 9.45 dB at fs_cold (was 15.6), 8.2 dB with RZ at +22%; the cold corners cross
+       above the zero
+     - degrades
+     - RZ 34 kOhm (two 0.5u/33u bars)
+     - pm_core 64.6 deg at worst, gain margin at least 10.5 dB at every corner and load
+       (loop_core, signoff sim of 40150bc)
+   * - RC-4
+     - a 100 nA step into VC at fs_cold: VBG overshoots 9.5% and settles to 2% in 0.90 us (was
+       2.0%, 0.47 us)
+     - degrades
+     - as RC-3 (not simulated again)
+     - scratch step deck (review only)
+   * - RC-5
+     - ss_cold, -40 C, 1.08 V: the mirror units keep only 30 mV above saturation (VSD 0.2275 V,
+       Vdsat 0.198 V); the op bench's 0.1 V allowance does not show it
+     - note
+     - not mended: a mirror-saturation figure in the op bench is wanted; XMPC stays (a longer one
+       would take the VBG cascode's 85 mV)
+     - vbg_stack_t, ota_tail_t
+   * - RC-6
+     - ota_out_t -0.080 V at ff_hot, 125 C (not this change's: -0.082 V before); the row was not
+       on signoff/pending
+     - note
+     - listed on signoff/pending (F12 open)
+     - ota_out_t
+   * - RC-7
+     - tc at tt 98.0 ppm/C at 1.08 V (was at most 91.5)
+     - degrades
+     - R2 34 units and R3 45.5 (from 33 and 44.4): tc at tt 86.8 to 87.8 ppm/C, ss_cold now met
+       (92 to 97), worst corner 126.4 ppm/C at fs_cold (was 140.9 at sf_hot); F7, F17
+     - tc (temp, signoff sim of 40150bc at the five corners)
+   * - RC-8
+     - mismatch on the extracted blocks 1.093% over the 50 samples
+     - note
+     - accepted
+     - mismatch: 0.97% after R2/R3 (signoff sim of 40150bc, extracted blocks)
+   * - RC-9
+     - comments that contradict their devices: XMIBN carries 0.302 uA, not 0.25 (OTA tail 2.13
+       uA); the boost-current figure in startup was measured with the old diode; the Cc plate no
+       longer shields the wiring under it
+     - note
+     - IBN, tail and Cc-plate comments corrected; the boost current was not measured again (its
+       comment names the old diode)
+     - reading
+   * - RC-10
+     - dtm_core and err_ota SIGNOFF PASS; err_ota has no planted layout fault
+     - note
+     - accepted; err_ota's planted fault not added (dtm_core's and res_array's cover lvs)
+     - signoff/dtm_core.toml, signoff/err_ota.toml
+   * - RC-11
+     - 1 us ramp at ss_cold with +-1.5 mV: 0.6240 to 0.6447 V, READY 2.08 to 2.13 us after the
+       settled output
+     - note
+     - none (the spread is F8's)
+     - ramp_start, ramp_vos
+   * - RC-12
+     - two op points from the fallback with impossible supply currents (-0.98 and 43.5 uA);
+       vref_v passed the settled check
+     - note
+     - op.idd_ua is not read from such points (no row uses it)
+     - RV-15
