@@ -61,6 +61,18 @@ block named, run with the kit's models at tt).
 - Fix: not yet. A curvature-correction current (a third DTMOST at the core's near-constant
   current, against Q1's PTAT one) is the next issue's; a resistor of another TC was rejected
   (rhigh moves 25% over the corners and would move Vref by 5%).
+- The tc row at the corners (corners issue, three attempts; temp bench, signoff sim, extracted
+  core): the box TC differs by corner because VA's first-order slope and the DTMOST's moderate
+  inversion (its step is 1.4 to 2 times UT ln 8, not UT ln 8) move with process. (1) Higher core
+  loop gain by the driver (F12's attempts 1 and 2): tt rose to 116 to 123 ppm/C. (2) The
+  core-loop change (5u/10u mirror, RZ): tt 85.3 to 97.6, sf_hot 132.9 to 140.6, ss_cold 105 to
+  112, ff_hot 103 to 106, fs_cold 107 to 113 ppm/C; its tt pass rests partly on the OTA's offset
+  drift (F17). (3) R2/R1 retuned (R1 23 units; R2 32, 33, 34): R2 = 32 gave tt 100.7 to 114.1
+  and sf_hot 152 to 160; R2 = 33 as in (2); R2 = 34 gave tt 87.4 to 87.8, ss_cold 92.2 to 97.2
+  (met), sf_hot 118.1 to 125.9, ff_hot 117.0 to 121.0, fs_cold 122.5 to 126.8. Kept: R2 = 34
+  with R3 45.5 units (Vref back to 0.600 V at tt); tc stays on signoff/pending at 126.4 ppm/C
+  (fs_cold). A curvature term and a core whose slope moves less with process (F8's attempts 2
+  and 3) are the next core issue's.
 
 ## F8. DTMOST spread over the process corners (DR-6, open; three attempts)
 - Seen: dtmost bench, VA at 27 C and Q1's current: tt 0.3365 V, ss 0.3754, ff 0.2959, sf 0.3162,
@@ -204,6 +216,21 @@ block named, run with the kit's models at tt).
   ota_out +11 mV and psrr 39.1 dB at ff_hot and 106 to 112 ppm/C at tt. Reverted to 2 um: the
   cause of the TC's dependence on the driver is not yet found.
 - Fix: not yet (the OTA load's bias at the corners is the next issue's).
+- Attempts in the corners issue (core-loop work of 2026-12-26, extracted dtm_core, err_ota and
+  res_array, signoff sim at the five corners), each against the psrr row (40 dB at 1 kHz) and
+  ota_out: (1) driver 1u/4u: core loop gain 29.7 dB at ff_hot, psrr 41.8 to 42.3 dB at ff_hot,
+  ss_cold and sf_hot, but tc 118 to 123 ppm/C at tt and 157 to 162 at sf_hot; (2) driver
+  2.4u/10u (the load's current density, so VC tracks nc1): psrr 42.1 dB at ff_hot, tc 116 to
+  120 at tt, 153 to 157 at sf_hot; (3) a strong-inversion load 2u/20u with a 2.4u/20u driver and
+  2u/2u cascodes: the loop gain at 125 C fell to 17 dB at ff_hot and sf_hot, psrr 27 to 31 dB
+  (the pair's VSD 0.15 V, the cascode's VDS 0.08 V). Why they fall short: at 125 C VA falls to
+  0.26 V and the OTA's stack (pair VSD, cascode VDS, load VDS) has no room; every gain gained at
+  the output cost the TC (the tt pass rests partly on the OTA's systematic offset drifting about
+  +0.2 mV over temperature, F17). Kept: the 27 C figure improved with the larger load (ota_out
+  -3.8 mV at ff_hot, 1.32 V; psrr 35.5 dB at ff_hot). At the crossings (doc/design_review.rst)
+  psrr is 33.8 dB slow and hot (ss, 125 C, 1.08 V) and 34.2 to 34.4 dB fast and hot. The way out
+  is an OTA whose output level and the resistor ratio are designed together (with the
+  NMOS-input OTA that F8's attempts 2 and 3 ask for): the next core issue's.
 
 ## F13. READY later than 10 us at ss_cold
 - Seen: the CI run (2026-12-25): wake.t_ready_us 10.61 at ss_cold and 10.11 at sf_hot (tt
@@ -278,3 +305,35 @@ block named, run with the kit's models at tt).
   whose current never changes, with the boost acting on slew alone, or a start-up that senses
   the mirror current instead of VBG (VBG overshoots to 0.89 to 1.0 V as the kick lifts VC until
   VBG reaches about 0.4 V) are the next candidates.
+
+## F16. Larger mirror units cost the core loop's phase margin (F4 again) and headroom
+- Seen (core-loop work, schematic, mismatch over 50 samples at tt, pm_core at fs_cold, 10 pF):
+  mirror 3u/12u 1.37% and 39.1 deg; 4u/8u 1.49% and 49.4 deg; 3u/8u with a 3u/15u load 1.34%
+  and 46.4 deg; with the pair 14u/5.6u too 1.26% and 40.9 deg. Halving the OTA's tail (a lower
+  crossing) gave 52.6 deg but psrr 39.0 to 39.6 dB at ss_cold and sf_hot, tc 101 to 112 ppm/C
+  at tt, wake 9.15 us with READY 0.29 us early at tt.
+- Cause: the mirror gate VG carries every unit's gate (0.4 pF a 5u/10u unit), and its pole
+  moves to the core loop's crossing.
+- Fix: a zero resistor RZ in series with the OTA's Cc (reviewed first, RC rows): with RZ the
+  same 3u/8u mirror gave 70.9 deg. 3u/12u with RZ ran its mirror in triode (VSD 0.23 V, gm/gds
+  2.4: psrr 38.9 dB at ss_cold, op failed at tt 1.08 V); 5u/10u units with XMPC 0.5u/15u (the
+  mirror's VSD 0.28 V at tt) were kept: mismatch 1.21% schematic, 0.97% on the drawn blocks
+  after the review's fixes.
+- Also: XMBST, the boost copy of VG, as 7u/10u (the unit's L) hung 11x the gate on VG and slowed
+  the wake at sf_hot to 9.30 us (READY 0.19 us early); it stays 2.1u/3u.
+
+## F17. The TC at tt rested on the OTA's offset drift
+- Seen: with the higher-gain OTA of the core-loop change, tc at tt rose from 79 to 92 to 85 to
+  98 ppm/C (review RC-7).
+- Cause: R2/R1 had been set with the first OTA's systematic offset drifting about +0.2 mV from
+  -40 to 125 C (about +1.4 mV on Vref hot, since Vref moves about 7 mV per mV of offset); a
+  higher gain drifts less.
+- Fix: R2 34 units, R3 45.5 (F7's attempt 3): tt 86.8 to 87.8 ppm/C.
+
+## F18. The zero resistor stepped VC at the start-up kick (RC-1)
+- Seen (review of the core-loop change): wake at sf_hot, ready_margin -0.021 us (-0.101 us with
+  -1.5 mV of offset); VBG overshot to 0.695 V and was still 12 mV low when PRE fell.
+- Cause: the kick's current into VC now meets RZ before Cc, so VC steps by about I_kick x RZ
+  (0.1 V) at once, which partly undoes F1's current limit.
+- Fix so far: RZ 34 kOhm and READY after 28 counts instead of 24 (1 us later); keeping the
+  kick's current out of RZ is open.
