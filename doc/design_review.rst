@@ -673,3 +673,97 @@ commit.
      - note
      - op.idd_ua is not read from such points (no row uses it)
      - RV-15
+
+Crossings (corners issue, "Crossings")
+--------------------------------------
+
+``make crossings`` (signoff/crossings.toml: each corner's own temperature and supply) on commit
+40150bc with the drawn blocks extracted, outside CI, 2026-12-26: the DC and small-signal benches
+and each drawn block's own bench. ss_cold_hi = ss, -40 C, 1.32 V, rppd/cap wcs; ff_hot_lo = ff,
+125 C, 1.08 V, bcs; ss_cold_rcfast = ss, -40 C, 1.08 V, bcs; ff_hot_rcslow = ff, 125 C, 1.32 V,
+wcs; ss_hot = ss, 125 C, 1.08 V, wcs; ff_cold = ff, -40 C, 1.32 V, bcs; sf_hot_hi = sf, 125 C,
+1.32 V, bcs; fs_cold_lo = fs, -40 C, 1.08 V, wcs. vref here is at the crossing's own
+temperature (the vref row's 27 C does not apply).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 24
+
+   * - crossing
+     - vref (V)
+     - ota_out (V)
+     - psrr (dB)
+     - pm_core (deg)
+     - pm_buf (deg)
+     - misses
+   * - tt
+     - 0.6004
+     - 0.056
+     - 47.95
+     - 75.8
+     - 58.5
+     -
+   * - ss_cold_hi
+     - 0.6352
+     - 0.180
+     - 48.66
+     - 71.4
+     - 60.6
+     - vref (F8)
+   * - ff_hot_lo
+     - 0.5535
+     - -0.077
+     - 34.24
+     - 78.4
+     - 57.8
+     - vref, ota_out, psrr (F8, F12)
+   * - ss_cold_rcfast
+     - 0.6538
+     - 0.191
+     - 43.66
+     - 67.9
+     - 58.5
+     - vref (F8)
+   * - ff_hot_rcslow
+     - 0.5277
+     - -0.082
+     - 34.40
+     - 85.9
+     - 58.8
+     - vref, ota_out, psrr (F8, F12)
+   * - ss_hot
+     - 0.6313
+     - 0.006
+     - 33.77
+     - 82.5
+     - 58.3
+     - vref, psrr (F8, F12)
+   * - ff_cold
+     - 0.5484
+     - 0.067
+     - 51.52
+     - 64.6
+     - 58.6
+     - vref (F8)
+   * - sf_hot_hi
+     - 0.5822
+     - -0.035
+     - 44.22
+     - 75.4
+     - 56.6
+     - ota_out (F12)
+   * - fs_cold_lo
+     - 0.6092
+     - 0.108
+     - 47.09
+     - 73.1
+     - 60.2
+     -
+
+Met at all nine: vbg_stack (least 0.167 V, ss_cold_rcfast), ota_tail (0.074 V, ss_cold_rcfast),
+buf_tail (0.270 V), hdr_a_drop (at most 9.01 mV), pm_core (at least 64.6 deg, ff_cold, 20 pF),
+pm_buf (56.6 deg, sf_hot_hi, 20 pF), and the drawn blocks' own rows (ptat_ratio 1.000 to 1.0016,
+ota_gain 43.3 to 46.5 dB, r2a_r1 within 5e-5%). No block stopped working at a crossing; the
+misses are the open rows' own (vref, ota_out, psrr), and psrr slow and hot (ss_hot, 33.8 dB) is
+a case the five corners do not show: it is listed on signoff/pending under crossings with the
+others. The wake bench was not run at the crossings (not run: time).
