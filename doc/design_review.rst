@@ -253,9 +253,12 @@ issue are listed with their state; the repairs made so far are named.
      - the supply-good replica leaves out the VBG branch
      - SG high down to VDDA 0.54 V at ff_hot
      - blocks
-     - open (corners issue); the slope term does not answer brown-outs or slow ramps
-     - brownout rows (tt only so far)
-     - as DR-8
+     - open: a replica of the VBG branch's mirror and cascode was prototyped (doc/failures.md,
+       F19) but lost operating points and spread 30 mV under mismatch, so it did not land
+     - sg_letgo (a DC sweep of VDD at every corner, sg_dc bench), sg_deep (printed); brownout
+       rows at tt
+     - sg_letgo -155 mV at tt, -413 mV at ff_hot, -35 mV at fs_cold, +10 mV at ss_cold (signoff
+       sim of the final commit); open, on signoff/pending
    * - RV-10
      - phase margins that cannot fail
      - a folded phase printed 340 deg for -200 deg
@@ -501,9 +504,10 @@ specification and the change, on a scratch copy with the change applied, before 
        seeds at ss_cold, 7 of 30 at fs_cold and 5 of 20 at tt (its comparator's 4:3 ratio between
        small thick-oxide mirrors), so READY never rises
      - blocks
-     - not mended: the detector's comparator is the corners issue's (with RV-9); listed on
-       signoff/pending as sg_mismatch
-     - none yet (no row runs mismatch on a transient)
+     - not mended (F19); the row sg_release_mc runs the sg_dc bench over 30 seeds at tt,
+       ss_cold and fs_cold
+     - sg_release_mc: not released in 8, 14 and 15 of 30 seeds (signoff sim of the final
+       commit); open, on signoff/pending
 
 
 Process spread of VA (DR-6)

@@ -337,3 +337,31 @@ block named, run with the kit's models at tt).
   (0.1 V) at once, which partly undoes F1's current limit.
 - Fix so far: RZ 34 kOhm and READY after 28 counts instead of 24 (1 us later); keeping the
   kick's current out of RZ is open.
+
+## F19. Supply-good lets go below the core's regulation and, under mismatch, never releases (RV-9, SL-13; open)
+- Seen (detector work, sg_dc bench: VDD swept down by .dc with the macro awake, commit 0938e20
+  and again on 40150bc): supply-good lets go 148 mV (tt), 413 mV (ff_hot, VREF 211 mV low) and
+  344 mV (sf_hot) below the supply at which the core stops regulating, 2 to 35 mV at the cold
+  corners; over 30 mismatch seeds it did not release from 1.08 V up in 8 (tt), 14 (ss_cold) and
+  15 (fs_cold) on 40150bc (9, 14, 14 on 0938e20). A 42.5 us brown-out bench at ff_hot: READY
+  stayed high through a dip to 0.6 V.
+- Cause: the level detector compares a replica of VA plus a VSG and a tail, which does not hold
+  the mirror and cascode above VBG; its comparator is a 4:3 ratio between small thick-oxide
+  mirrors.
+- Attempts (scratch copies of pwr_hdr, never committed): a "test stack" (a copy of the VBG
+  branch's mirror unit and cascode, with an exact copy of the cascode bias) drained through an
+  rppd resistor into VOUT, against a reference stack into VSS, compared by an NMOS pair. (1)
+  A 1115 um resistor, hysteresis by current into it: let-go 1.03 to 1.10 V, but the offset on
+  VREF was 0.216 V (the IBP copy carries more than I/5), and the bias loop had a zero-current
+  state: at ss_cold READY never rose. (2) Positive feedback on the comparator: it never
+  released. (3) A latch holding supply-good while the core starts: a second DC state, op at
+  ss_cold 1.32 V failed. (4) Hysteresis in the pair: operating points failed. (5) 465 and 510 um
+  resistors: margins +5 to +57 mV, but false good readings deeper down (78 to 180 points). (6) A
+  guard on VOUT's collapse: no help. (7) A capacitor for the keeper: 16 DC bench runs failed.
+  (8) A sink taking the stack's current back out of VOUT: let-go 0.971 to 1.024 V at the five
+  corners (+14 to +56 mV of margin, VREF at most 1.34 mV low), but four DC points still failed
+  (op at tt 1.08 V, op at sf_hot 1.32 V, psrr at tt, loop_buf at tt 10 pF) and over 30 seeds the
+  let-go spread by about 30 mV (-35 to +90 mV of margin).
+- Next: hold the test stack's bottom at VOUT with a small NMOS-input follower (no current into
+  VREF), larger IBP copies for less spread, and hysteresis the operating point tolerates.
+  The rows sg_letgo and sg_release_mc (sg_dc bench) show the failing case at every corner.
