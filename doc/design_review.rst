@@ -209,9 +209,11 @@ issue are listed with their state; the repairs made so far are named.
      - mismatch 3.12%, led by the mirror
      - mirror and cascodes off: 1.45%
      - blocks
-     - open (corners issue)
+     - mirror units 5u/10u with a zero resistor in the core loop's compensation, OTA pair
+       14u/5.6u and load 3u/15u (reviewed first: RC rows); shares after it: mirror 0.85%, OTA
+       0.71%, DTMOSTs 0.38% (schematic, one group at a time, core-loop work)
      - mismatch
-     - 2.44% over 50 samples (open) (CI-B)
+     - met: 0.97% over the 50 samples on the drawn blocks' extraction (signoff sim of 40150bc)
    * - RV-4
      - a size comment the netlist contradicts
      - XMREF's comment said 2u/10u, 20 um^2
