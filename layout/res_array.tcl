@@ -273,19 +273,17 @@ dict for {key v} $placed {
 set h [expr {$ring_w / 2}]
 set m [expr {$ring_m1 / 2}]
 set c 0.08
-foreach {x0 y0 x1 y1} [list \
+set sides [list \
         $ring_x0 $ring_y0 $ring_x1 $ring_y0 \
         $ring_x0 $ring_y1 $ring_x1 $ring_y1 \
         $ring_x0 $ring_y0 $ring_x0 $ring_y1 \
-        $ring_x1 $ring_y0 $ring_x1 $ring_y1] {
+        $ring_x1 $ring_y0 $ring_x1 $ring_y1]
+foreach {x0 y0 x1 y1} $sides {
     rect [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y1 + $h}] ptap
     rect [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}] m1
 }
-foreach {x0 y0 x1 y1} [list \
-        $ring_x0 $ring_y0 $ring_x1 $ring_y0 \
-        $ring_x0 $ring_y1 $ring_x1 $ring_y1 \
-        $ring_x0 $ring_y0 $ring_x0 $ring_y1 \
-        $ring_x1 $ring_y0 $ring_x1 $ring_y1] {
+# the contact lines after all four sides' diffusion is painted
+foreach {x0 y0 x1 y1} $sides {
     rect [expr {$x0 - $c}] [expr {$y0 - $c}] [expr {$x1 + $c}] [expr {$y1 + $c}] ptapc
 }
 rect [expr {$ring_x0 - $m}] [expr {$ring_y0 + 1}] [expr {$ring_x0 + $m}] [expr {$ring_y1 - 1}] {}
