@@ -169,18 +169,21 @@ set nmos sg13_lv_nmos
 set up   {guard 0 topc 1 botc 0 viagate 0}
 set down {guard 0 topc 0 botc 1 viagate 0}
 
+# a matched pair's row in common centroid: dummy, A, B, B, A, dummy (halves a and b of each
+# device; dopt and opt are the dummies' and the devices' generator options)
+proc abba {dum a b type w l dopt opt} {
+    set p [list w $w l $l]
+    return [list [list ${dum}L $type [concat $p $dopt]] [list ${a}a $type [concat $p $opt]] \
+                 [list ${b}a $type [concat $p $opt]] [list ${b}b $type [concat $p $opt]] \
+                 [list ${a}b $type [concat $p $opt]] [list ${dum}R $type [concat $p $dopt]]]
+}
+
 # ---- C0: the lower substrate rail ----
 set y [q 0.0]
 track vss0 $y
 
 # ---- row M: load mirror, DUMMY XM3 XM4 XM4 XM3 DUMMY (common centroid; dummies shorted to VSS)
-set rM [row [expr {$y + $EDGE}] [list \
-    [list DML $nmos [list w $hld l $L_LD {*}$down]] \
-    [list XM3a $nmos [list w $hld l $L_LD {*}$up]] \
-    [list XM4a $nmos [list w $hld l $L_LD {*}$up]] \
-    [list XM4b $nmos [list w $hld l $L_LD {*}$up]] \
-    [list XM3b $nmos [list w $hld l $L_LD {*}$up]] \
-    [list DMR $nmos [list w $hld l $L_LD {*}$down]]]]
+set rM [row [expr {$y + $EDGE}] [abba DM XM3 XM4 $nmos $hld $L_LD $down $up]]
 
 # ---- C1: from below nc1, nd1, nd2; from above the upper substrate rail, nd1, nd2 ----
 set y [expr {[lindex $rM 3] + $EDGE}]
@@ -201,13 +204,7 @@ set y [expr {[lindex $rC 3] + $EDGE}]
 foreach t {vnc_c nc1_c out_c out_p nc1_p} { track $t $y; set y [expr {$y + $PITCH}] }
 
 # ---- row P: input pair, DUMMY XM1 XM2 XM2 XM1 DUMMY in the ntail well ----
-set rP [row [expr {$TY(nc1_p) + $EDGE}] [list \
-    [list DPL $pmos [list w $hin l $L_IN {*}$up]] \
-    [list XM1a $pmos [list w $hin l $L_IN {*}$up]] \
-    [list XM2a $pmos [list w $hin l $L_IN {*}$up]] \
-    [list XM2b $pmos [list w $hin l $L_IN {*}$up]] \
-    [list XM1b $pmos [list w $hin l $L_IN {*}$up]] \
-    [list DPR $pmos [list w $hin l $L_IN {*}$up]]]]
+set rP [row [expr {$TY(nc1_p) + $EDGE}] [abba DP XM1 XM2 $pmos $hin $L_IN $up $up]]
 
 # ---- C3: from below the ntail well's tie, INP, INM; from above ntail, VNC (INP and INM each
 # run beside one ntail track and each other) ----
