@@ -684,7 +684,7 @@ Crossings (corners issue, "Crossings")
 --------------------------------------
 
 ``make crossings`` (signoff/crossings.toml: each corner's own temperature and supply) on commit
-40150bc with the drawn blocks extracted, outside CI, 2026-12-26: the DC and small-signal benches
+928b953 (the merge of 40150bc) with the drawn blocks extracted, outside CI, 2026-12-26: the DC and small-signal benches
 and each drawn block's own bench. ss_cold_hi = ss, -40 C, 1.32 V, rppd/cap wcs; ff_hot_lo = ff,
 125 C, 1.08 V, bcs; ss_cold_rcfast = ss, -40 C, 1.08 V, bcs; ff_hot_rcslow = ff, 125 C, 1.32 V,
 wcs; ss_hot = ss, 125 C, 1.08 V, wcs; ff_cold = ff, -40 C, 1.32 V, bcs; sf_hot_hi = sf, 125 C,
@@ -773,3 +773,48 @@ ota_gain 43.3 to 46.5 dB, r2a_r1 within 5e-5%). No block stopped working at a cr
 misses are the open rows' own (vref, ota_out, psrr), and psrr slow and hot (ss_hot, 33.8 dB) is
 a case the five corners do not show: it is listed on signoff/pending under crossings with the
 others. The wake bench was not run at the crossings (not run: time).
+
+Layout of dtm_core, err_ota and res_array
+-----------------------------------------
+
+Each block is one Magic Tcl script in layout/ (the kit's device generators, hand-placed paint,
+sizes in variables at the top, placement from the generated bounding boxes); ``make layout``
+writes build/gds/BLOCK.gds and scripts/gds_post.py adds EXTBlock over rppd as the kit's own
+PCell draws it (checked against a KLayout PCell of the same rppd: XOR area 0). Each block has
+its own configuration (signoff/BLOCK.toml, kind analog, the macro's five corners) with drc, lvs,
+pex and one row on the block alone; the macro's configuration simulates their extraction. Figures
+from the blocks' own signoff runs on the final commit (the CI run, CI-D):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 18 20 20
+
+   * - block
+     - placement
+     - own row
+     - planted layout fault
+     - area
+   * - dtm_core
+     - nine DTMOSTs 3x3 common centroid, Q1 in the middle, each in its own n-well with its own
+       tie; mirror row (dummy, MA, MREF, MG, MB, dummy), cascode row under it; NMOS row over a
+       substrate-tie stripe
+     - ptat_ratio: the PTAT step against a reference pair of the same kit devices, 1.000 to
+       1.0015 at the five corners
+     - one Q2 unit's source on VA: caught by lvs
+     - about 1640 um^2 (46.7 x 35.1 um before the 5u/10u mirror)
+   * - err_ota
+     - ABBA input pair in one n-well, ABBA load mirror (each device in two halves) with dummies,
+       whole cascodes between dummies, six-finger tail, 8 pF Cc over the rows, RZ bars east
+     - ota_gain: 43.3 to 46.5 dB (at least 40)
+     - none (review RC-10)
+     - 8107 um^2
+   * - res_array
+     - one row of 134 rppd units and the short R3 unit, interdigitated so each string is
+       symmetric about the centre (R2A beside R2B throughout), a dummy at each end
+     - r2a_r1: R2A/R1 against 34/23 within 5e-5%
+     - a dummy joined into R1: caught by lvs
+     - 4067 um^2
+
+The ports sit on metal in the top cell; the latch-up tie distance (LU.b) and the wide-line rules
+are met by construction (the kit's full deck passed). Not drawn in this issue: startup,
+vref_buf, pwr_hdr and wake_seq (signoff/pending, layout).

@@ -6,8 +6,9 @@ start-up that senses the bandgap output and a precharge path, a two-stage buffer
 on whether the supply is still rising), and a wake-up sequencer in SystemVerilog synthesised to
 the kit's standard cells. Its specification: sleep at under 100 nA
 and wake, settled to 1 mV, within 10 us, from 1.08 to 1.32 V and -40 to 125 C, with READY rising
-only after VREF has settled. This is the first cut on transistors, working at typical; the
-table below shows where it stands at every corner.
+only after VREF has settled. The core (dtm_core, err_ota, res_array) is drawn in Magic and
+signed off with drc and lvs; the macro's rows run on its extraction. The table below shows where
+the macro stands at every corner.
 
 Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 
@@ -71,19 +72,39 @@ severity, the row or fault that covers it and its latest result is in `doc/desig
 ## Set-up and the two commands
 
 The project needs, on PATH: `signoff` (the project's sign-off tool), ngspice (45), Icarus
-Verilog (iverilog, vvp), Yosys (with read_slang built in), python3 and make; and the IHP SG13G2
-kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). A missing tool or kit stops with a message.
+Verilog (iverilog, vvp), Yosys (with read_slang built in), Magic, python3 (with the klayout
+module) and make; and the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). A missing
+tool or kit stops with a message.
 
     make sim      # the macro's wake-up at typical: t_settle_us, t_ready_us, ready_margin_us, vout_peak_v
-    make check    # the tests: signoff run on signoff/inigap.toml, then the pending list
+    make check    # the tests: the drawn blocks' layouts, each block's signoff configuration
+                  # (drc, lvs, its row), signoff run on signoff/inigap.toml, then the pending list
 
-`.ci/run` installs what the scripts use (scipy, matplotlib) and runs `make check` with an empty
-HOME. `signoff run` ends with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF
+`.ci/run` installs what the scripts use (scipy, matplotlib, klayout) and runs `make check`
+with an empty HOME. `signoff run` ends with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
-Other targets: `make seq` (the sequencer's RTL bench alone), `make netlist` (regenerate
+Other targets: `make layout` (build/gds/BLOCK.gds from each layout/BLOCK.tcl, never
+committed), `make seq` (the sequencer's RTL bench alone), `make netlist` (regenerate
 `spice/wake_seq.spice` from the RTL with Yosys; N_PRE and N_READY are make variables), `make
-res` (regenerate `spice/res_array.spice`).
+res` (regenerate `spice/res_array.spice`). Two sweeps outside CI, whose results
+doc/design_review.rst records: `make crossings` (each block's shortest bench at the crossings
+of the ranges, signoff/crossings.toml) and `make rewake-1ms` (a second wake-up after a 1 ms
+sleep with the clock stopped, about 40 minutes a run).
+
+## Drawn blocks
+
+Each block is one Magic Tcl script in `layout/` that places the kit's device generators and
+wires them by hand-placed paint; `scripts/gds_post.py` adds the EXTBlock that Magic's IHP output
+leaves out over rppd. Each has its own configuration `signoff/BLOCK.toml` (kind analog, the
+macro's five corners) with drc, lvs and one row on the block alone, and a planted layout fault
+where named. Pictures rendered by `scripts/plot_layout.py` (KLayout):
+
+| block | placement | own row | planted fault |
+|---|---|---|---|
+| dtm_core (`doc/layout_dtm_core.png`) | nine DTMOSTs in a 3x3 common centroid, Q1 in the middle, each in its own n-well; mirror row with the reference and outputs symmetric, dummies at the ends; cascode row under it | ptat_ratio (the PTAT step against a reference pair) | one Q2 unit's source on VA (lvs) |
+| err_ota (`doc/layout_err_ota.png`) | ABBA input pair in one n-well, common-centroid load mirror, dummies; six-finger tail; 8 pF Cc over the rows; RZ bars east | ota_gain (open-loop gain, at least 40 dB) | none |
+| res_array (`doc/layout_res_array.png`) | one row of 134 rppd units interdigitated (R2A and R2B side by side, each string symmetric about the centre), a dummy at each end | r2a_r1 (R2A/R1 within 0.5% of its count ratio) | a dummy joined into R1 (lvs) |
 
 ## Layout of the repository
 
@@ -91,8 +112,9 @@ res` (regenerate `spice/res_array.spice`).
 |---|---|
 | `spice/` | one leaf block a file (dtm_core, res_array, err_ota, startup, vref_buf, pwr_hdr), the generated sequencer netlist (wake_seq) and the top (inigap, not a signoff cell) |
 | `rtl/`, `tb/` | the wake-up sequencer and its Icarus bench |
-| `benches/` | plain ngspice decks, one a bench: dtmost, junction, op, temp, psrr, loop_core, loop_buf, supply, wake, rewake, ramp |
-| `signoff/` | the configuration (inigap.toml), the locked limits and corners, the pending list |
-| `scripts/` | the sequencer's bench and synthesis, the resistor-array generator |
+| `benches/` | plain ngspice decks, one a bench: dtmost, junction, op, temp, psrr, loop_core, loop_buf, supply, wake, rewake, ramp, sg_dc, and the drawn blocks' own (dtm_core_ptat, err_ota_gain, res_array_ratio) |
+| `layout/` | one Magic Tcl script a drawn block (dtm_core, err_ota, res_array) |
+| `signoff/` | the configuration (inigap.toml), the drawn blocks' own (dtm_core, err_ota, res_array), the crossings' (outside CI), the locked limits and corners, the pending list |
+| `scripts/` | the sequencer's bench and synthesis, the resistor-array generator, the GDS post-step, the layout pictures |
 | `tests/faults/` | planted faults (patches that signoff applies to a copy) |
-| `doc/` | the design failures and the review table |
+| `doc/` | the design failures, the review table, the layout pictures |
