@@ -801,7 +801,7 @@ from the blocks' own signoff runs on the final commit (the CI run, CI-D):
      - ptat_ratio: the PTAT step against a reference pair of the same kit devices, 1.000 to
        1.0015 at the five corners
      - one Q2 unit's source on VA: caught by lvs
-     - about 1640 um^2 (46.7 x 35.1 um before the 5u/10u mirror)
+     - 3593 um^2
    * - err_ota
      - ABBA input pair in one n-well, ABBA load mirror (each device in two halves) with dummies,
        whole cascodes between dummies, six-finger tail, 8 pF Cc over the rows, RZ bars east
