@@ -32,42 +32,49 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 
 ## Results
 
-From the last signoff run: `.ci/run` (make check) on a clean clone of commit 3ca4d9f,
-2026-12-26, at the five corners of the specification, on the schematics (no block is drawn
-yet), called CI-C in doc/design_review.rst: SIGNOFF OPEN in 42.5 minutes on 8 cores, the three
-planted faults caught; later commits changed only the documents and the pending list. Worst figure over the corners, and the figure at tt; signoff's own table for a
-run is build/signoff/inigap/spec/table.md.
+From the last signoff run: `.ci/run` (make check) on a clean clone of commit ea96983,
+2026-12-26, at the five corners of the specification, called CI-D in doc/design_review.rst:
+each drawn block's configuration SIGNOFF PASS (drc, lvs, its row, its planted fault), the
+macro's SIGNOFF OPEN, the planted faults caught (doc/design_review.rst gives the wall time).
+Every figure of the macro's rows below is from the **extracted layout** of dtm_core, err_ota and
+res_array with startup, vref_buf, pwr_hdr and wake_seq on their **schematics** (signoff prints
+"on the schematic" while any block is). Worst figure over the corners, and the figure at tt;
+signoff's own table for a run is build/signoff/inigap/spec/table.md.
 
 | row | limit | worst (where) | tt | status |
 |---|---|---|---|---|
-| vref (27 C, 1.08/1.2/1.32 V) | 0.570 to 0.630 V | 0.5569 V (ff_hot), 0.6416 V (ss_cold) | 0.5989 to 0.5998 V | missed at the four outer corners (DR-6) |
-| tc | max 100 ppm/C | 133.1 (sf_hot, 1.08 V) | 78.8 to 91.5 | missed outside tt |
-| mismatch (sigma/mean, 50 samples) | max 1.5% | 2.44% | 2.44% | missed |
-| idd_active (tt, 1.2 V) | max 20 uA | | 14.42 uA | met |
-| idd_pd | max 100 nA | 9.95 nA (ff_hot) | 0.48 nA | met |
-| wake (t_settle) | max 10 us | 7.37 us (sf_hot) | 6.29 us | met |
-| ready_order | min 0 us | 1.73 us (sf_hot) | 2.56 us | met |
-| ready_time | max 10 us | 9.60 us (ss_cold) | 8.85 us | met |
-| psrr (1 kHz) | min 40 dB | 34.0 dB (ff_hot) | 46.8 dB | missed at ff_hot |
-| pm_core (1 to 20 pF) | min 50 deg | 69.5 deg (fs_cold) | 75.9 deg | met |
-| pm_buf (1 to 20 pF) | min 50 deg | 56.4 deg (ff_hot, 20 pF) | 58.5 deg (20 pF) | met |
-| ramp_start (1 and 100 us) | 0.570 to 0.630 V | 0.5480 V (sf_hot), 0.6341 V (ss_cold) | 0.5995 V (1 and 100 us) | missed at three corners (the spread of vref) |
+| vref (27 C, 1.08/1.2/1.32 V) | 0.570 to 0.630 V | 0.5579 V (ff_hot), 0.6424 V (ss_cold) | 0.6001 to 0.6007 V | missed at the four outer corners (F8: three attempts) |
+| tc | max 100 ppm/C | 126.4 (fs_cold, 1.32 V) | 86.8 to 87.3 | met at tt and ss_cold, missed at the other three (F7) |
+| mismatch (sigma/mean, 50 samples) | max 1.5% | 0.97% | 0.97% | met |
+| idd_active (tt, 1.2 V) | max 20 uA | | 13.50 uA | met |
+| idd_pd | max 100 nA | 9.95 nA (ff_hot) | | met |
+| wake (t_settle) | max 10 us | 6.03 us (sf_hot) | 5.35 us | met |
+| ready_order | min 0 us | 2.08 us (sf_hot) | | met |
+| ready_time | max 10 us | 8.60 us (ss_cold) | | met |
+| psrr (1 kHz) | min 40 dB | 35.3 dB (ff_hot) | 48.0 dB | missed at ff_hot (F12) |
+| pm_core (1 to 20 pF) | min 50 deg | 64.3 deg (fs_cold, 20 pF) | | met |
+| pm_buf (1 to 20 pF) | min 50 deg | 57.5 deg (ff_hot, 20 pF) | | met |
+| ramp_start (1 and 100 us) | 0.570 to 0.630 V | 0.5497 V (sf_hot), 0.6345 V (ss_cold) | 0.6004 V | missed at three corners (the spread of vref) |
 | model_err | max 2 mV | | | not built yet |
 | seq_bench | max 0 | | 0 | met |
 | seq_setup, seq_hold, seq_drc | | | | not built yet |
-| junction (stretch) | | 1.20% (125 C) | 0.0011% (27 C) | printed |
-| tc_typ (stretch) | max 40 ppm/C | | 84.9 | missed |
-| wake_typ (stretch) | max 3 us | | 6.29 us | missed |
+| tc_typ (stretch) | max 40 ppm/C | | 87.2 | missed |
+| wake_typ (stretch) | max 3 us | | 5.35 us | missed |
 
 The project's own rows in the same run: READY after the settled output on supply ramps of 1
-and 100 us (ramp_order) 1.74 us (sf_hot) to 3.02 us, met at every corner; after a brown-out to
-0.6 V and 0.3 V at tt, met; after sleeps of 100 ns to 10 us, met; headroom rows met but
-ota_out at ff_hot; vout_peak 0.806 V (fs_cold) against 0.65 V, missed; ramp_vos 0.644 V at
-ss_cold with +1.5 mV of OTA offset, missed.
+and 100 us (ramp_order) at least 2.05 us (sf_hot), after sleeps of 100 ns to 10 us at least
+2.53 us, after brown-outs to 0.6 and 0.3 V at tt 2.98 us: met; headroom rows met at 27 C and at
+each corner's temperature but ota_out and ota_out_t at the hot corners; pm_buf_boost at least
+62.0 deg; vout_peak 0.776 V (ff_hot) against 0.65 V, missed; ramp_vos 0.645 V at ss_cold with
++1.5 mV of OTA offset, missed; supply-good's let-go (sg_letgo) 422 mV below the core's
+regulation at ff_hot and its release under mismatch (sg_release_mc, 8 to 15 of 30 seeds not
+released), missed. The drawn blocks' own rows: ptat_ratio 1.000 to 1.0015, ota_gain 43.3 to
+46.5 dB, r2a_r1 within 5e-5%.
 
 Rows that miss, and everything not built yet, are in `signoff/pending` with their figures and
-reasons; design failures met on the way are in `doc/failures.md`; each review finding, its
-severity, the row or fault that covers it and its latest result is in `doc/design_review.rst`.
+reasons; design failures met on the way, with their attempts, are in `doc/failures.md`; each
+review finding, its severity, the row or fault that covers it and its latest result is in
+`doc/design_review.rst`, with the mismatch contribution table and the crossing runs.
 
 ## Set-up and the two commands
 
