@@ -7,6 +7,12 @@ planted fault that covers it, and its latest result with the run that made it.
 
 Runs named below:
 
+- **CI-D**: ``.ci/run`` (``make check``: make layout, the three drawn blocks' configurations,
+  then ``signoff run signoff/inigap.toml``) on a clean clone of commit ea96983, 2026-12-26, 8
+  cores, empty HOME: dtm_core, err_ota and res_array SIGNOFF PASS; the macro SIGNOFF OPEN; exit
+  0; wall time 3788 s (63.1 min: the macro's rows 2798 s, its planted faults 952 s, the blocks
+  under a minute). Later commits changed only documents, the pending list's reasons, the README
+  and two layout scripts whose GDS is unchanged (XOR area 0).
 - **CI-C**: ``.ci/run`` (``make check``, ``signoff run signoff/inigap.toml``) on a clean clone of
   commit 3ca4d9f, 2026-12-26, 8 cores, empty HOME: SIGNOFF OPEN, exit 0, wall time 2548 s (42.5
   min: the rows 1777 s, the planted faults 769 s). Later commits changed only this table,
@@ -196,7 +202,13 @@ issue are listed with their state; the repairs made so far are named.
      - gated sequencer clock, plain pulse sources, no dense time points (F9); faults aimed at
        short benches
      - the clean-clone run's wall time
-     - CI-C: 2548 s (42.5 min), within 45 minutes, not the 30 aimed at (CI-B 2879 s)
+     - CI-D: 3788 s (63.1 min), not within 45 minutes (open; CI-C 2548 s before the drawn
+       blocks). What it added: the extraction, the settled check's 20 us transient in every op
+       and ac run (the mismatch row's 50 included), the 40 us transient fallback at the cold
+       corners, the sg_dc bench (5 runs and 90 mismatch runs), and planted faults that now take
+       952 s (the brown-out at tt and the supply bench at five corners); the long transients
+       (ramp, rewake, brown-out) start only after the rows before them in the configuration's
+       order. Next: aim the brown-out fault at a short bench and move the long rows first
    * - RV-2
      - low core loop gain sets line regulation
      - 46 dB at tt, 21.7 dB at ff_hot; READY 17 to 47 us before VREF on 100 us ramps
