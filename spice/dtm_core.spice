@@ -2,7 +2,7 @@
 * Ports: VDDA VSS VC VA VB QB VBG IBP IBN VG
 *   VC  : gate of the NMOS driver, from the error OTA (the core loop is broken here by loop_core)
 *   VA, VB, QB, VBG : nodes of res_array (VA = Q1, QB = Q2's sources, VBG = 0.6 V output)
-*   IBP : gate of the OTA's PMOS tail (a PMOS diode here, 0.25 uA)
+*   IBP : gate of the OTA's PMOS tail (a PMOS diode here, about 0.3 uA)
 *   IBN : about 0.3 uA sourced into the buffer's NMOS bias diode
 *   VG  : the mirror gate, taken out for the start-up's precharge current source
 * The OTA holds VA = VB; the driver pulls the diode-connected PMOS reference so VG sits one VSG
@@ -53,14 +53,15 @@ XQ2_7 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 XQ2_8 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 
 * --- bias branch (DR-2): 0.25 uA each, all from the core's own current ---
-* W/L 1/10, a fifth of the unit's 0.5 on the unit's L, gives I/5 = 0.25 uA; bias currents need
-* no matching
+* W/L 1/10, a fifth of the unit's 0.5 on the unit's L, aims at I/5 (0.26 uA); the copies carry
+* about 0.30 to 0.32 uA at tt (review of the core-loop change, RC-9: their VSD exceeds the
+* reference diode's); bias currents need no matching
 XMBS nbias VG VDDA VDDA sg13_lv_pmos w=1u l=10u ng=1 m=1
 XMNB nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
-* OTA tail reference: NMOS sinks 0.25 uA from a PMOS diode at IBP (the OTA tail is 6x it)
+* OTA tail reference: NMOS sinks about 0.3 uA from a PMOS diode at IBP (the OTA tail is 6x it)
 XMNP IBP nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPB IBP IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=1
-* cascode bias: a PMOS diode at 12x the cascodes' current density (0.25 uA in W/L 0.033
+* cascode bias: a PMOS diode at about 12x the cascodes' current density (0.32 uA in W/L 0.033
 * against 1.3 uA in W/L 2) puts VCAS about 0.28 V below what the cascodes need, which is the
 * mirror outputs' VSD (0.28 V at tt, 1.2 V: the 5u/10u units' saturation, gm/gds about 50); the
 * VBG cascode keeps about 0.17 V at ss_cold, 1.08 V (vbg_stack)

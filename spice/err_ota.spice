@@ -13,7 +13,8 @@
 XMT ntail IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=6
 * input pair: W/L 14/5.6 (2.5), near weak inversion at 1.07 uA (gm/Id about 15.5 /V at tt) for
 * the lowest VSG (headroom above VA at ss_cold, DR-4); 78 um^2 each, sigma(VT) 0.25 mV, since
-* Vref moves about seven times the input offset; each in its own well, bulk = source
+* Vref moves about seven times the input offset; both in one n-well on ntail (bulk = source),
+* each drawn as two halves in common centroid (layout/err_ota.tcl)
 XM1 nc1 INP ntail ntail sg13_lv_pmos w=14u l=5.6u ng=1 m=1
 XM2 OUT INM ntail ntail sg13_lv_pmos w=14u l=5.6u ng=1 m=1
 * NMOS cascodes on VNC: they hold the load pair at VNC - VGS (about 0.15 V, above 4 UT hot)

@@ -24,7 +24,8 @@ XMD VC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 * drain overlap on VG, and its release slowed the wake-up at sf_hot from 7.45 to 9.30 us (READY
 * 0.19 us early; core-loop work of 2026-12-26, before the PMOS switch). XMSW's gate is prb =
 * not PRE, so it has all of VDDA as drive: 1.65 to 1.67 uA at the five corners (scratch deck of
-* the source alone, VG from a 1.25 uA diode, BOOST at 0.5 V), 3 mV across it. The NMOS switch in
+* the source alone, VG from a 1.25 uA diode of the earlier 1.5u/3u unit, BOOST at 0.5 V), 3 mV
+* across it; not measured again with the 5u/10u reference diode (review RC-9). The NMOS switch in
 * XMBST's drain that it replaces (gate at PRE) worked as a source follower at ss_cold and passed
 * 1.17 uA there (review item RV-12). Off (PRE low) it leaks at most 4.9 nA into BOOST (ff_hot),
 * 2% of IBN.
