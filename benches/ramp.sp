@@ -13,9 +13,9 @@
 * Brown-out (vdip > 0): once the macro is awake with READY set (at 14 us after a ramp of tramp
 * = 1 us), VDD falls to vdip in 1 us, stays there 2 us and comes back in 1 us (at 18 us); the
 * figures then belong to the return: READY's first rise after the dip begins against VREF's
-* last exit, and vref_v 20 us after the return. A sequencer that keeps its state through the
-* dip raises READY with the supply, before the core has settled again, and vref_v is refused
-* (DR-8).
+* last exit, and vref_v 20 us after the return; the run ends 25 us after it. A sequencer that
+* keeps its state through the dip raises READY with the supply, before the core has settled
+* again, and vref_v is refused (DR-8).
 * vos (V) is an offset source in series with the OTA's INP (inigap_vos): the +-3 sigma runs.
 .include spice/inigap.spice
 .param cload=10p
@@ -53,7 +53,8 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
 save vref ready vdd
-let tstop = tret + 35u
+* the brown-out runs (at tt, READY about 10 us after the return) end 25 us after it
+let tstop = tret + 35u - 10u*(vdip gt 0)
 let t20 = tret + 20u
 let tfrom = 15u * (vdip gt 0)
 tran 1n $&tstop 0 3n

@@ -8,7 +8,8 @@
 *   vdd_reg_v        the supply at which the core regulates: the highest VDD under 1.08 V at which
 *                    VREF is more than 1 mV off the straight line through its values at 1.08 and
 *                    1.32 V (line regulation is the psrr row's; this is the knee)
-*   vdd_sg_off_v     the highest VDD at which RST_N is low (the let-go)
+*   vdd_sg_off_v     the highest VDD at which RST_N is low (the let-go); 0.3 V when RST_N is
+*                    good down to the sweep's bottom
 *   letgo_margin_mv  vdd_sg_off_v - vdd_reg_v: at least 0 means supply-good falls while VREF is
 *                    still within 1 mV of its line, so it is good only where the core regulates
 *   vref_off_mv      VREF at the let-go less VREF at 1.08 V
@@ -56,7 +57,16 @@ let dev = abs(vr - (v108 + slope*(s - 1.08)))
 let below = s lt 1.08
 let vdd_reg = maximum(s * below * (dev gt 1m))
 let vdd_off = maximum(s * (1 - good))
-meas dc vroff find v(vref) at=$&vdd_off
+let vfind = vdd_off
+* RST_N good at every point down to the sweep's bottom: the let-go is at or below 0.3 V, and
+* 0.3 V is printed (an upper bound), so that a detector that never lets go fails its rows (VREF
+* is read 0.5 mV above the bottom, inside the sweep)
+if vdd_off lt 0.3
+  echo "sg_dc: RST_N good down to 0.3 V, the sweep's bottom: vdd_sg_off_v printed as 0.3"
+  let vdd_off = 0.3
+  let vfind = 0.3005
+end
+meas dc vroff find v(vref) at=$&vfind
 let vref_off_mv = (vroff - v108)*1000
 let letgo_margin_mv = (vdd_off - vdd_reg)*1000
 let deep = (s le vdd_off) & (s ge 0.6)

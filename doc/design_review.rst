@@ -95,16 +95,18 @@ was built as the plan says unless a line says otherwise.
      - about 1 uA of clocked flops against 100 nA
      - blocks
      - sequencer on VDDD behind header D, clamped while EN is low; clock gated
-     - idd_pd with CLK running; fault dr7_header_d_on
-     - idd_pd tt 0.48, ss_cold 0.14, fs_cold 4.92, sf_hot 5.30, ff_hot 9.95 nA (limit 100), met (CI-C); fault caught: idd_pd 25.0 to 100.3 uA at the five corners
+     - idd_pd with CLK running (after a wake-up) and idd_pd_boot (from power-up, never woken);
+       fault dr7_header_d_on, aimed at idd_pd_boot (the 3 us sleep bench) since RV-1
+     - idd_pd tt 0.48, ss_cold 0.14, fs_cold 4.92, sf_hot 5.30, ff_hot 9.95 nA (limit 100), met (CI-C); fault caught: idd_pd 25.0 to 100.3 uA at the five corners (CI-C); idd_pd_boot 0.28 nA at tt and 9.61 nA at ff_hot, and 52.8 uA at tt with the fault (signoff sim, 2026-12-26)
    * - DR-8
      - no power-on reset for the sequencer
      - on a supply ramp the flops come up in any state
      - blocks
      - supply-good detector into RST_N (level, and since this issue a slope term)
-     - ramp_start, ramp_order, brownout_order, brownout_vref; fault dr8_no_detector
+     - ramp_start, ramp_order, brownout_order, brownout_vref, sg_floor; fault dr8_no_detector,
+       aimed at sg_floor (the sg_dc bench's DC sweep) since RV-1
      - ramp_order 1.74 us (sf_hot) to 3.02 us (fs_cold) on 1 and 100 us ramps at every corner, met (tt 2.56 us on both); READY 14.1 to 24.1 us after a 1 us ramp ends and 11.1 to 18.1 us after a 100 us ramp; brownout_order 2.56 us at tt, met; brownout_vref 0.5995 V at tt, met (CI-B); fault
-       caught in CI-B: after the brown-out at tt READY rose 2.96 us before VREF settled, so vref_v was refused
+       caught in CI-B: after the brown-out at tt READY rose 2.96 us before VREF settled, so vref_v was refused; with the brown-out run ending 25 us after the return, the fault still gives READY 2.76 us before VREF settles at tt, and in the sg_dc bench RST_N stays good down to 0.314 V (ss_cold), 0.388 V (fs_cold) and to the sweep's 0.3 V bottom at tt, ff_hot and sf_hot, against sg_floor's 0.5 V (the design: 0.551 to 0.968 V) (signoff sim, 2026-12-26)
    * - DR-9
      - headers come on before PRE
      - the output PMOS drives 10 pF toward VDDB at wake

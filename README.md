@@ -119,7 +119,7 @@ where named. Pictures rendered by `scripts/plot_layout.py` (KLayout):
 |---|---|
 | `spice/` | one leaf block a file (dtm_core, res_array, err_ota, startup, vref_buf, pwr_hdr), the generated sequencer netlist (wake_seq) and the top (inigap, not a signoff cell) |
 | `rtl/`, `tb/` | the wake-up sequencer and its Icarus bench |
-| `benches/` | plain ngspice decks, one a bench: dtmost, junction, op, temp, psrr, loop_core, loop_buf, supply, wake, rewake, ramp, sg_dc, and the drawn blocks' own (dtm_core_ptat, err_ota_gain, res_array_ratio) |
+| `benches/` | plain ngspice decks, one a bench: dtmost, junction, op, temp, psrr, loop_core, loop_buf, supply, sleep, wake, rewake, ramp, sg_dc, and the drawn blocks' own (dtm_core_ptat, err_ota_gain, res_array_ratio) |
 | `layout/` | one Magic Tcl script a drawn block (dtm_core, err_ota, res_array) |
 | `signoff/` | the configuration (inigap.toml), the drawn blocks' own (dtm_core, err_ota, res_array), the crossings' (outside CI), the locked limits and corners, the pending list |
 | `scripts/` | the sequencer's bench and synthesis, the resistor-array generator, the GDS post-step, the layout pictures |

@@ -365,3 +365,35 @@ block named, run with the kit's models at tt).
 - Next: hold the test stack's bottom at VOUT with a small NMOS-input follower (no current into
   VREF), larger IBP copies for less spread, and hysteresis the operating point tolerates.
   The rows sg_letgo and sg_release_mc (sg_dc bench) show the failing case at every corner.
+
+## F20. The CI run stays over 45 minutes: the transients' cost is the models' (RV-1, open)
+- Seen: CI-D took 63.1 minutes on 8 cores and the landing's run 67.6; the issue asks for 45.
+  Single runs on the commit after CI-D (signoff sim, one bench at one corner, 4 to 8 runs side
+  by side on this machine, 2026-12-26): a wake-up 790 to 960 s at the five corners (791 s alone,
+  on the schematic), the supply bench 844 s, a 1 us ramp 975 s, the brown-out 1168 s, a rewake
+  1519 s and a 100 us ramp 1914 s (sf_hot); an operating point 16 s. signoff starts the runs in
+  the order of the rows, and the planted faults only after every row, so the 100 us ramps start
+  behind the supply and wake runs and the fault phase adds one supply or brown-out run.
+- Cause (perf and ngspice's counts on a 1.6 us wake-up at sf_hot): about two thirds of the time
+  is the PSP model's evaluation and the maths it calls (592 MOS instances, 9 ms a Newton
+  iteration); 2.9 iterations a time point, 34% of the time points rejected. A clock edge costs about 70 steps of 13 ps while the flops count and about
+  17 while they are gated; between edges the 3 ns longest step (F9) sets the rest.
+- Attempts (scratch copies of the signoff run folders, never committed):
+  (1) trtol 20: the wake-up at tt and sf_hot in 54 to 55% of the time with the same figures
+  (t_settle -26 and +0.2 ns, vout_peak +1.3 and -0.03 mV), but in signoff sim the supply bench at
+  fs_cold, a wake-up at fs_cold with -1.5 mV, a rewake at ss_cold, a 1 us ramp at ss_cold with
+  +1.5 mV and the brown-out at tt all stopped on 'timestep too small' at a clock edge (F9's stop).
+  (2) Gear of order 2: half the steps of a 3 us wake-up, but the whole wake-up stopped the same
+  way at ss_cold, ff_hot and sf_hot (and at tt and ss_cold with KLU).
+  (3) A 25 ns longest step with a grid source (a breakpoint every 3 ns) over the counting window
+  only: the wake-up at tt stopped inside the window at 5.35 us; after each breakpoint ngspice
+  restarts from a tenth of the gap, so such a grid costs about four steps per 3 ns.
+  Also measured: KLU 5 to 13% faster (not taken: the kit's own simulator set-up says it does not
+  work for every simulation), device bypass 10% slower.
+- Fix so far: the planted faults aim at short benches: dr7 (header D on) at a new row,
+  idd_pd_boot (the sleep bench: 3 us from power-up, the macro never woken, 75 s a run), and dr8
+  (no detector) at a new row, sg_floor (the sg_dc bench's DC sweep, under a minute a corner), in
+  place of the 20 us supply bench at five corners and the 53 us brown-out; the project's long
+  transient rows lead its own rows; the brown-out runs end 25 us after the supply returns (was
+  35). Open: a way past F9's stop that allows longer steps, or fewer model evaluations per
+  wake-up (the sequencer's 422 transistors are 71% of the macro's 592).
