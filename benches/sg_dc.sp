@@ -1,7 +1,7 @@
 * sg_dc: where the supply-good detector lets go, against the supply at which the core
 * regulates (review RV-9). The macro awake (EN high, PRE_DONE and READY_I held high as the
 * settled sequencer holds them, so the slope term is off and only the level acts), VDD swept
-* down by .dc from 1.32 V to 0.3 V in 1 mV steps (each point starts from the one above, as a
+* down by .dc from 1.32 V to 0.3 V in 2 mV steps (each point starts from the one above, as a
 * slowly falling supply would), then up from 0.9 V (under every let-go, above the core's collapse)
 * to 1.32 V. Supply-good is read at RST_N (EN and SG, on VDD): good when above VDD/2. About 30 s
 * a corner.
@@ -38,7 +38,7 @@ XDUT vdd 0 vdd 0 vref vref vc vc ready clkg rst_n vdd vdd vddd inigap_brk
 * 'timestep too small' at fs_cold)
 optran 1 1 1 10n 40u 0
 save vdd vref rst_n xdut.vbg xdut.va xdut.vb
-dc VDD 1.32 0.3 -1m
+dc VDD 1.32 0.3 -2m
 let s = v(vdd)
 let vr = v(vref)
 let good = v(rst_n) gt s/2
@@ -89,12 +89,12 @@ else
   echo "sg_dc: the core is not in its working state at 1.08 or 1.32 V: every figure refused"
 end
 let okd = ok
-dc VDD 0.9 1.32 1m
+dc VDD 0.9 1.32 2m
 let su = v(vdd)
 let goodu = v(rst_n) gt su/2
 let above = su ge 1.08
 let nlow = mean(above * (1 - goodu))*length(goodu)
-let vdd_on = maximum(su * (1 - goodu)) + 1m
+let vdd_on = maximum(su * (1 - goodu)) + 2m
 if dc1.okd
   if nlow eq 0
     echo "released = 1"

@@ -786,7 +786,82 @@ pm_buf (56.6 deg, sf_hot_hi, 20 pF), and the drawn blocks' own rows (ptat_ratio 
 ota_gain 43.3 to 46.5 dB, r2a_r1 within 5e-5%). No block stopped working at a crossing; the
 misses are the open rows' own (vref, ota_out, psrr), and psrr slow and hot (ss_hot, 33.8 dB) is
 a case the five corners do not show: it is listed on signoff/pending under crossings with the
-others. The wake bench was not run at the crossings (not run: time).
+others.
+
+The wake bench at the same nine crossings (``signoff sim signoff/crossings.toml wake``, the
+target's second half, on commit 6b4880f with the drawn blocks extracted, outside CI,
+2026-12-26): t_settle (EN to VREF within 1 mV of final), t_ready, READY's margin after the
+settled output, and the wake-up's peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - crossing
+     - t_settle (us)
+     - t_ready (us)
+     - margin (us)
+     - vout_peak (V)
+     - misses
+   * - tt
+     - 5.35
+     - 7.85
+     - 2.50
+     - 0.626
+     -
+   * - ss_cold_hi
+     - 6.17
+     - 7.85
+     - 1.69
+     - 0.726
+     - vout_peak (F15)
+   * - ff_hot_lo
+     - 5.15
+     - 7.85
+     - 2.70
+     - 0.677
+     - vout_peak (F15)
+   * - ss_cold_rcfast
+     - 4.90
+     - 8.35
+     - 3.45
+     - 0.695
+     - vout_peak (F15)
+   * - ff_hot_rcslow
+     - 5.71
+     - 7.85
+     - 2.14
+     - 0.577
+     -
+   * - ss_hot
+     - 6.45
+     - 8.11
+     - 1.66
+     - 0.690
+     - vout_peak (F15)
+   * - ff_cold
+     - stopped
+     -
+     -
+     -
+     - the run stopped on 'timestep too small' at 4.35 us (F9's stop; no figure)
+   * - sf_hot_hi
+     - 4.79
+     - 7.60
+     - 2.81
+     - 0.754
+     - vout_peak (F15)
+   * - fs_cold_lo
+     - 5.20
+     - 8.35
+     - 3.16
+     - 0.644
+     -
+
+wake, ready_order and ready_time hold at the eight crossings that ran (t_settle at most 6.45 us,
+READY at least 1.66 us after the settled output, at most 8.35 us after EN); vout_peak misses at
+five (up to 0.754 V, sf_hot_hi), as at the corners (F15); the run at ff_cold gave no figure. Both
+are on signoff/pending under crossings.
 
 Layout of dtm_core, err_ota and res_array
 -----------------------------------------
