@@ -679,7 +679,9 @@ commit.
    * - RC-10
      - dtm_core and err_ota SIGNOFF PASS; err_ota has no planted layout fault
      - note
-     - accepted; err_ota's planted fault not added (dtm_core's and res_array's cover lvs)
+     - err_ota's planted fault added: XM1b's gate on the INM track (an outer half of the ABBA
+       pair wired to the wrong input), caught by lvs (signoff run of signoff/err_ota.toml,
+       2026-12-26: SIGNOFF PASS, the fault caught)
      - signoff/dtm_core.toml, signoff/err_ota.toml
    * - RC-11
      - 1 us ramp at ss_cold with +-1.5 mV: 0.6240 to 0.6447 V, READY 2.08 to 2.13 us after the
@@ -895,7 +897,7 @@ from the blocks' own signoff runs on the final commit (the CI run, CI-D):
      - ABBA input pair in one n-well, ABBA load mirror (each device in two halves) with dummies,
        whole cascodes between dummies, six-finger tail, 8 pF Cc over the rows, RZ bars east
      - ota_gain: 43.3 to 46.5 dB (at least 40)
-     - none (review RC-10)
+     - XM1b's gate on the INM track: caught by lvs
      - 8107 um^2
    * - res_array
      - one row of 134 rppd units and the short R3 unit, interdigitated so each string is
