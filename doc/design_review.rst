@@ -648,8 +648,10 @@ commit.
      - ss_cold, -40 C, 1.08 V: the mirror units keep only 30 mV above saturation (VSD 0.2275 V,
        Vdsat 0.198 V); the op bench's 0.1 V allowance does not show it
      - note
-     - not mended: a mirror-saturation figure in the op bench is wanted; XMPC stays (a longer one
-       would take the VBG cascode's 85 mV)
+     - not mended: a mirror-saturation figure in the op bench is wanted, but the macro's rows run
+       on the extracted dtm_core, whose devices signoff renumbers, so a device's vdsat
+       (@m...[vdsat]) is readable only on the schematic; vbg_stack_t's 0.25 V allowance stands in.
+       XMPC stays (a longer one would take the VBG cascode's 85 mV)
      - vbg_stack_t, ota_tail_t
    * - RC-6
      - ota_out_t -0.080 V at ff_hot, 125 C (not this change's: -0.082 V before); the row was not
