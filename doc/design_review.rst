@@ -7,6 +7,13 @@ planted fault that covers it, and its latest result with the run that made it.
 
 Runs named below:
 
+- **CI-E**: ``.ci/run`` on a clean clone of commit d958d93, 2026-12-26, 8 cores, empty HOME:
+  dtm_core, err_ota (now with its planted fault) and res_array SIGNOFF PASS; the macro SIGNOFF
+  OPEN, its three planted faults caught; exit 0; wall time 7610 s (126.8 min: the macro's rows
+  7304 s, its faults 210 s). The same rows ran 2.0 times as long as in CI-D: single runs on
+  this machine that day took 3.5 times F9's figure for the same wake-up at tt (791 s against
+  229 s) (F20). Later commits changed only documents, the pending list and the reasons printed
+  by the configuration.
 - **CI-D**: ``.ci/run`` (``make check``: make layout, the three drawn blocks' configurations,
   then ``signoff run signoff/inigap.toml``) on a clean clone of commit ea96983, 2026-12-26, 8
   cores, empty HOME: dtm_core, err_ota and res_array SIGNOFF PASS; the macro SIGNOFF OPEN; exit
@@ -204,13 +211,17 @@ issue are listed with their state; the repairs made so far are named.
      - gated sequencer clock, plain pulse sources, no dense time points (F9); faults aimed at
        short benches
      - the clean-clone run's wall time
-     - CI-D: 3788 s (63.1 min), not within 45 minutes (open; CI-C 2548 s before the drawn
+     - CI-E: 7610 s (126.8 min) on a slower day of the same machine (rows 7304 s, faults 210 s
+       against CI-D's 952: the faults now run the sleep bench, sg_dc and loop_buf), not within
+       45 minutes (open, F20: three simulator attempts). CI-D: 3788 s (63.1 min), not within 45 minutes (open; CI-C 2548 s before the drawn
        blocks). What it added: the extraction, the settled check's 20 us transient in every op
        and ac run (the mismatch row's 50 included), the 40 us transient fallback at the cold
        corners, the sg_dc bench (5 runs and 90 mismatch runs), and planted faults that now take
        952 s (the brown-out at tt and the supply bench at five corners); the long transients
        (ramp, rewake, brown-out) start only after the rows before them in the configuration's
-       order. Next: aim the brown-out fault at a short bench and move the long rows first
+       order. Since: the faults aimed at short benches (idd_pd_boot, sg_floor), the project's
+       long rows first among its own, sg_dc in 2 mV steps, brown-outs 10 us shorter. Next:
+       fewer model evaluations (the sequencer is 71% of the MOS) or a way past F9's stop
    * - RV-2
      - low core loop gain sets line regulation
      - 46 dB at tt, 21.7 dB at ff_hot; READY 17 to 47 us before VREF on 100 us ramps

@@ -32,8 +32,9 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 
 ## Results
 
-From the last signoff run: `.ci/run` (make check) on a clean clone of commit ea96983,
-2026-12-26, at the five corners of the specification, called CI-D in doc/design_review.rst:
+From the last signoff runs: `.ci/run` (make check) on clean clones of commit ea96983 (CI-D)
+and of commit d958d93 (CI-E, the same figures for every row below), 2026-12-26, at the five
+corners of the specification (doc/design_review.rst names both):
 each drawn block's configuration SIGNOFF PASS (drc, lvs, its row, its planted fault), the
 macro's SIGNOFF OPEN, the planted faults caught (doc/design_review.rst gives the wall time).
 Every figure of the macro's rows below is from the **extracted layout** of dtm_core, err_ota and
@@ -48,6 +49,7 @@ signoff's own table for a run is build/signoff/inigap/spec/table.md.
 | mismatch (sigma/mean, 50 samples) | max 1.5% | 0.97% | 0.97% | met |
 | idd_active (tt, 1.2 V) | max 20 uA | | 13.50 uA | met |
 | idd_pd | max 100 nA | 9.95 nA (ff_hot) | | met |
+| idd_pd_boot (project row, CI-E) | max 100 nA | 9.61 nA (ff_hot) | | met |
 | wake (t_settle) | max 10 us | 6.03 us (sf_hot) | 5.35 us | met |
 | ready_order | min 0 us | 2.08 us (sf_hot) | | met |
 | ready_time | max 10 us | 8.60 us (ss_cold) | | met |
@@ -67,7 +69,7 @@ and 100 us (ramp_order) at least 2.05 us (sf_hot), after sleeps of 100 ns to 10 
 each corner's temperature but ota_out and ota_out_t at the hot corners; pm_buf_boost at least
 62.0 deg; vout_peak 0.776 V (ff_hot) against 0.65 V, missed; ramp_vos 0.645 V at ss_cold with
 +1.5 mV of OTA offset, missed; supply-good's let-go (sg_letgo) 422 mV below the core's
-regulation at ff_hot and its release under mismatch (sg_release_mc, 8 to 15 of 30 seeds not
+regulation at ff_hot (its floor, sg_floor, 0.55 V against 0.5 V, met in CI-E) and its release under mismatch (sg_release_mc, 8 to 15 of 30 seeds not
 released), missed. The drawn blocks' own rows: ptat_ratio 1.000 to 1.0015, ota_gain 43.3 to
 46.5 dB, r2a_r1 within 5e-5%.
 

@@ -395,5 +395,9 @@ block named, run with the kit's models at tt).
   (no detector) at a new row, sg_floor (the sg_dc bench's DC sweep, under a minute a corner), in
   place of the 20 us supply bench at five corners and the 53 us brown-out; the project's long
   transient rows lead its own rows; the brown-out runs end 25 us after the supply returns (was
-  35). Open: a way past F9's stop that allows longer steps, or fewer model evaluations per
+  35); sg_dc sweeps in 2 mV steps. CI-E (clean clone of d958d93): 7610 s, the rows 7304 s and
+  the faults 210 s (CI-D's faults 952 s); the rows ran twice as long as CI-D's on the same
+  commit's benches, as the single runs above did that day. In CI-E one of sg_release_mc's 90
+  runs (fs_cold, seed 25) stopped: its sweep's transient fallback failed ('timestep too
+  small'), a point the 1 mV steps of CI-D had passed. Open: a way past F9's stop that allows longer steps, or fewer model evaluations per
   wake-up (the sequencer's 422 transistors are 71% of the macro's 592).
