@@ -211,7 +211,7 @@ issue are listed with their state; the repairs made so far are named.
      - gated sequencer clock, plain pulse sources, no dense time points (F9); faults aimed at
        short benches
      - the clean-clone run's wall time
-     - CI-E: 7610 s (126.8 min) on a slower day of the same machine (rows 7304 s, faults 210 s
+     - CI-E: 7610 s (126.8 min) on this machine on a slow day (single runs 2 to 3.5 times their earlier times, F20) (rows 7304 s, faults 210 s
        against CI-D's 952: the faults now run the sleep bench, sg_dc and loop_buf), not within
        45 minutes (open, F20: three simulator attempts). CI-D: 3788 s (63.1 min), not within 45 minutes (open; CI-C 2548 s before the drawn
        blocks). What it added: the extraction, the settled check's 20 us transient in every op
