@@ -4,15 +4,16 @@ CONFIG  := signoff/inigap.toml
 N_PRE   ?= 10
 N_READY ?= 28
 
-.PHONY: sim check seq netlist res tools layout crossings rewake-1ms
+.PHONY: sim check seq netlist res tools layout cosim crossings rewake-1ms
 
-# the wake-up at tt: t_settle_us, t_ready_us, ready_margin_us, vout_peak_v, vref_v
-sim: tools
-	signoff sim $(CONFIG) wake --corner tt
+# the wake-up at tt (sequencer co-simulated, no OTA offset): t_settle_us, t_ready_us,
+# ready_margin_us, vout_peak_v, vref_v
+sim: tools layout cosim
+	signoff sim $(CONFIG) wake --corner tt --at vos=0
 
 # every check: each drawn block's own configuration (drc, lvs, its row, its planted layout fault),
 # then the macro's (every row, on the drawn blocks' extractions), then the list of what is not met
-check: tools layout
+check: tools layout cosim
 	rc=0; for c in $(DRAWN:%=signoff/%.toml) $(CONFIG); do signoff run $$c || rc=1; done; \
 	echo "---- signoff/pending (not met yet, each with its reason) ----"; \
 	cat signoff/pending; exit $$rc
@@ -20,6 +21,15 @@ check: tools layout
 # the sequencer's RTL bench alone (Icarus)
 seq:
 	bash scripts/seq_bench.sh
+
+# the sequencer's RTL compiled for the transient benches, which run it in ngspice's d_cosim
+# (Icarus through ivlng; spice/inigap.spice, wake_seq_cs), with the netlist's N_PRE and N_READY
+COSIM := build/cosim/wake_seq_cosim.vvp
+cosim: $(COSIM)
+$(COSIM): rtl/wake_seq.sv tb/wake_seq_cosim.sv Makefile
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s wake_seq_cosim -P wake_seq_cosim.N_PRE=$(N_PRE) \
+	  -P wake_seq_cosim.N_READY=$(N_READY) -o $@ rtl/wake_seq.sv tb/wake_seq_cosim.sv
 
 # regenerate the sequencer's standard-cell netlist (spice/wake_seq.spice) from the RTL
 netlist:

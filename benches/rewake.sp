@@ -1,14 +1,14 @@
-* rewake: a second wake-up after a short sleep (second review case 1). EN high at 1 us, low at
-* 13 us (the macro awake, PRE_DONE and READY_I set) for {tsleep}, high again; bench clock
-* running throughout; 10 pF cap_cmim load. Figures of the second wake-up, from its EN rise:
-*   t_settle_us, t_ready_us, ready_margin_us (READY must wait for the settled output again)
-* Final = mean VREF over the last 1 us. Refused when that is out of 0.5..0.7 V or READY is low.
+* Inigap second wake-up after a short sleep, sequencer co-simulated (second review case 1)
+* EN high at 1 us, low at 13 us (the macro awake, PRE_DONE and READY_I set) for {tsleep}, high
+* again; bench clock running throughout; 10 pF cap_cmim load; the macro is inigap_cs (the
+* sequencer's RTL in Icarus through d_cosim, kit cells on VDDD at its pins). The co-simulated
+* flops keep their state until RST_N clears them, where real flops lose it as VDDD collapses:
+* an old READY that outlives the sleep is the worse case for these rows, so the bench judges it.
 * ckstop = 1 stops the bench clock for the sleep (low from 13 us until 1 us before the second EN
 * rise), as a system that gates its clock while the reference sleeps would: a 1 ms sleep then has
-* no edges to resolve. The longest step is tmax (3 ns, F9) while the macro is awake; with ckstop
-* the run's tmax is 1 us and two grid sources (no load on the circuit) put a time point every
-* 3 ns over the first wake-up and the second, so only the quiet sleep takes long steps (a 20 ns
-* tmax throughout stopped on 'timestep too small' at 9.6 us). make rewake-1ms runs it.
+* no edges to resolve. With ckstop the run's longest step is 1 us and two grid sources (no load
+* on the circuit) put a time point every 20 ns over the first wake-up and the second, the wake
+* bench's longest step, so only the quiet sleep takes long steps.
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
@@ -16,12 +16,12 @@
 .param t1={13u+tsleep}
 .param tend={13u+tsleep+16u}
 .param ckstop=0
-.param tmax=3n
+.param tmax=20n
 .param tck={t1-1u}
-* grid sources: breakpoints every 3 ns (a 12 ns trapezoid, 3 ns each side) from 0 to 13.5 us and
+* grid sources: breakpoints every 5 ns (a 20 ns trapezoid, 5 ns each side) from 0 to 13.5 us and
 * from 1 us before the second EN rise to the end; one pulse each without ckstop
-.param ngrid1={ckstop > 0.5 ? 1125 : 1}
-.param ngrid2={ckstop > 0.5 ? 1420 : 1}
+.param ngrid1={ckstop > 0.5 ? 675 : 1}
+.param ngrid2={ckstop > 0.5 ? 850 : 1}
 .param trun={ckstop > 0.5 ? 1u : tmax}
 .csparam t1={t1}
 .csparam tend={tend}
@@ -38,9 +38,9 @@ VCKS ckr 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n)
 VCKE cke 0 PWL(0 1 13.0u 1 13.001u {1-ckstop} {tck} {1-ckstop} {tck+1n} 1)
 BCK cks 0 V = v(ckr)*v(cke)
 RCK cks clk 1k
-XDUT vdd 0 en clk vref ready inigap
-VGR1 gr1 0 PULSE(0 1 0 3n 3n 3n 12n {ngrid1})
-VGR2 gr2 0 PULSE(0 1 {tck} 3n 3n 3n 12n {ngrid2})
+XDUT vdd 0 en clk vref ready xbad inigap_cs
+VGR1 gr1 0 PULSE(0 1 0 5n 5n 5n 20n {ngrid1})
+VGR2 gr2 0 PULSE(0 1 {tck} 5n 5n 5n 20n {ngrid2})
 RGR1 gr1 0 1k
 RGR2 gr2 0 1k
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
@@ -52,18 +52,14 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 * came only from ngspice's transient fallback
 .nodeset v(xdut.x1.vdda)=0 v(xdut.x1.vddb)=0 v(xdut.vddd)=0 v(xdut.x1.enb)={vdd} v(xdut.rst_n)=0
 .nodeset v(xdut.x1.xpwr.sx)={vdd} v(xdut.x1.xpwr.rr)=0
-* backward Euler (gear, order 1), a 3 ns longest step and 2 fF from every node to ground (a
-* floor of wiring capacitance that every drawn node has): without them the kit's flops and the
-* stacked gates' inner nodes stopped the transient on 'timestep too small' at clock edges; 1 fF
-* still stopped the supply bench at fs_cold at the first gated clock edge (doc/failures.md, F9).
-* Also 1 TOhm from every node to ground (1 pA per volt, like a junction's leakage): the slope
-* term's diode node has no other DC current, so without it the starting point fell to
-* ngspice's transient fallback, which ramps the supply and left that node as after a power-up
-* (10 nA more in idd_pd at ss_cold for the whole run; F14). The floor itself adds a few tenths
-* of a nA to idd_pd (tt: 0.21 nA before it, 0.40 to 0.48 nA with it), on the safe side
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
+* Gear of order 2, as in the wake bench (no flop on transistors; gear of order 1 with d_cosim
+* overruns an array of ngspice's, doc/failures.md, F21); 2 fF and 1 TOhm from every node to
+* ground (F9, F14)
+.options method=gear reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
-save vref ready
+* XSPICE devices make ngspice force trtol to 1 unless xtrtol is set; 7 is its usual trtol
+set xtrtol=7
+save vref ready xbad
 tran 1n $&tend 0 $&trun
 let half = vddv/2
 let tf0 = tend - 1u
@@ -74,16 +70,20 @@ meas tran rdyend find v(ready) at=$&tr0
 let err = abs(v(vref) - vfin)
 meas tran tlast when err=1m cross=last
 meas tran tready when v(ready)=$&half rise=1 from=$&t1
+meas tran xbadmax max v(xbad)
+* Figures of the second wake-up, from its EN rise: t_settle_us, t_ready_us, ready_margin_us
+* (READY must wait for the settled output again); final = mean VREF over the last 1 us; refused
+* when that is out of 0.5..0.7 V, READY is low at the end, or the sequencer's state was unknown
 let t_settle = (tlast - t1)*1e6
 let t_ready = (tready - t1)*1e6
 let margin = t_ready - t_settle
 echo "vref_v = $&vfin"
-if (vfin gt 0.5) & (vfin lt 0.7) & (rdyend gt half)
+if (vfin gt 0.5) & (vfin lt 0.7) & (rdyend gt half) & (xbadmax lt vddv/4)
   echo "t_settle_us = $&t_settle"
   echo "t_ready_us = $&t_ready"
   echo "ready_margin_us = $&margin"
 else
-  echo "rewake: final VREF $&vfin V or READY $&rdyend V off the working state: figures refused"
+  echo "rewake: final VREF $&vfin V, READY $&rdyend V or XBAD $&xbadmax V off the working state: figures refused"
 end
 .endc
 .end
