@@ -5,18 +5,23 @@
 #
 # Floor plan, top to bottom:
 #   n-tap stripe (VDDA) over one n-well that holds every VDDA PMOS
-#   P1: Dm MA MREF MG MB Dm | MBS MIBN     gate contacts on top, joined by the VG bus (Metal2)
-#   channel A: Metal2 tracks VDDA, na/ng/nb/nbias, VA/IBN, VBG, VB; Metal1 stubs come down from P1, up from P2
-#   P2: Dc CA Dc CG CB Dc | MPB MPC        gate contacts below, each cascode under its mirror unit
+#   P1: Dm R1 G1 A1 B1 B2 A2 G2 R2 Dm | MBS MIBN   gate contacts on top, joined by the VG bus (Metal2)
+#   channel A: Metal2 tracks VDDA, ng/nbias, na, nb, VA/IBN, VB, VBG; Metal1 stubs come down from P1, up from P2
+#   P2: Dc Dc CG CA CB Dc Dc Dc Dc Dc | MPB MPC   gate contacts below, each cascode under one unit of its output
 #   channel B: Metal2 tracks VCAS, IBP, VG, VSS
 #   3x3 DTMOST array (Q1 in the middle) in a substrate-tie mesh  |  N row: MDRV MNB MNP MNC over a p-tap
+# The mirror row: each side (R reference, G, A, B) is two equal units, nested common-centroid about
+# the row's centre, so a linear gradient along the row gives no error between any two sides. A's
+# and B's errors reach Vref about sevenfold, G's one to one, so A and B take the middle (A B B A,
+# as the OTA's input pair), where a curved gradient differs least between their places; G and R
+# flank them, a dummy at each end.
 # Metal1 runs vertical (stubs), Metal2 horizontal (tracks), Metal3 vertical (jumps between channels);
 # in the DTMOST array the anodes come up to Metal2 stripes and join on horizontal Metal3 lines.
 
 # ---- device sizes, as in spice/dtm_core.spice (um); a size change there changes only these ----
 set Q_W   4.0 ;  set Q_L   4.0    ;# XQ1, XQ2_1..8: DTMOST unit
-set MIR_W 5.0 ;  set MIR_L 10.0   ;# XMREF, XMA, XMB, XMG: matched mirror (and its dummies)
-set CAS_W 4.0 ;  set CAS_L 2.0    ;# XCA, XCB, XCG: cascodes (and their dummies)
+set MIR_W 2.5 ;  set MIR_L 10.0   ;# XMREF1/2, XMG1/2, XMA1/2, XMB1/2: the mirror's unit (and its dummies)
+set CAS_W 4.0 ;  set CAS_L 2.0    ;# XCA, XCB, XCG: cascodes (and their dummies XDCn)
 set DRV_W 1.0 ;  set DRV_L 2.0    ;# XMDRV: NMOS driver
 set BS_W  1.0 ;  set BS_L 10.0    ;# XMBS, XMIBN: bias branch PMOS
 set NB_W  1.0 ;  set NB_L  4.0    ;# XMNB, XMNP, XMNC: bias branch NMOS
@@ -177,14 +182,37 @@ proc pin {name layer x y idx} {
 }
 
 # =====================================================================================
-# P1: the mirror row, with a dummy at each end; MA/MB and MREF/MG sit symmetric about the
-# row's centre (common centroid of the two pairs). MBS and MIBN (gate VG too) follow it.
+# P1: the matched mirror row (see the floor plan above), then MBS and MIBN (gate VG too).
 # Boxes abut (n-wells merge, diffusions 0.62 um apart); tops aligned, so the gate contacts line up.
+# One line a place, west to east, each the one MIR_W/MIR_L unit: instance, role, drain net. Roles:
+# dummy (off, gate on its source, VDDA), diode (gate on the drain: VG), out (the drain is a mirror
+# output's net, which gets its own track in channel A). One more matched output is two more lines
+# here (a pair about the centre) and one in CAS.
 # =====================================================================================
-set P1 {XDM1 XMA XMREF XMG XMB XDM2 XMBS XMIBN}
-foreach i $P1 {
-    if {$i in {XMBS XMIBN}} {dev $i sg13_lv_pmos $BS_W $BS_L 1} else {dev $i sg13_lv_pmos $MIR_W $MIR_L 1}
+set MIR {
+    XDM1   dummy VDDA
+    XMREF1 diode VG
+    XMG1   out   ng
+    XMA1   out   na
+    XMB1   out   nb
+    XMB2   out   nb
+    XMA2   out   na
+    XMG2   out   ng
+    XMREF2 diode VG
+    XDM2   dummy VDDA
 }
+set MROW {}; set MOUT {}; set MDUM {}; set MGATE {}; set MDIODE {}
+foreach {i role net} $MIR {
+    dev $i sg13_lv_pmos $MIR_W $MIR_L 1
+    lappend MROW $i
+    set DRAIN($i) $net
+    if {$role eq "dummy"} {lappend MDUM $i} else {lappend MGATE $i}
+    if {$role eq "diode"} {lappend MDIODE $i}
+    if {$role eq "out" && $net ni $MOUT} {lappend MOUT $net}
+}
+foreach i {XMBS XMIBN} {dev $i sg13_lv_pmos $BS_W $BS_L 1}
+set DRAIN(XMBS) nbias; set DRAIN(XMIBN) IBN
+set P1 [concat $MROW XMBS XMIBN]
 set x 0
 foreach i $P1 {
     lassign [bb $i] x0 y0 x1 y1
@@ -192,41 +220,68 @@ foreach i $P1 {
     set x [expr {$x + $x1 - $x0}]
 }
 set p1bot 0; foreach i $P1 {set p1bot [expr {min($p1bot, [dict get [geo $i] yd0])}]}
-set yPad1 [dict get [geo XMA] yp]
-
-# channel A tracks
-set tA {}
-for {set k 0} {$k < 5} {incr k} {lappend tA [expr {$p1bot - $CH - $k * $TP}]}
-lassign $tA yVDDA yN yVA yVBG yVB
+set yPad1 [dict get [geo [lindex $MGATE 0]] yp]
 
 # =====================================================================================
-# P2: the cascode row, gate contacts below; each cascode centred under its mirror unit, a
-# dummy under each dummy and under MREF. MPB and MPC (diodes, gate tied to drain) follow,
-# moved right until their source stubs clear P1's drain stubs.
+# P2: the cascode row, gate contacts below. One line an output: cascode, the mirror unit it sits
+# centred under (its output's westmost unit, so the output tracks run west short), output net;
+# its source is that unit's drain net. A cascode's VT error moves its output's current gm/gds
+# (about 50) times less than a mirror unit's does, so the cascodes need no common centroid. Every
+# other place of the mirror row gets a dummy (XDCn), so the row has a dummy at each end and no
+# gaps. MPB and MPC (diodes, gate tied to drain) follow, moved right until their source stubs
+# clear P1's drain stubs.
 # =====================================================================================
-set P2pairs {XDC1 XDM1 XCA XMA XDC2 XMREF XCG XMG XCB XMB XDC3 XDM2}
+set CAS {
+    XCA XMA1 VA
+    XCB XMB1 VB
+    XCG XMG1 VBG
+}
+set P2pairs {}; set CROW {}; set COUT {}
+foreach {c m net} $CAS {set UNDER($m) [list $c $net]; lappend COUT $net}
+set k 0
+foreach m $MROW {
+    if {[info exists UNDER($m)]} {
+        lassign $UNDER($m) c net
+        lappend CROW $c
+        set CNET($c) [list $net $DRAIN($m)]
+    } else {
+        set c XDC[incr k]
+        set CNET($c) {VDDA VDDA}
+    }
+    lappend P2pairs $c $m
+}
+set CDUM {}; foreach {c m} $P2pairs {if {$c ni $CROW} {lappend CDUM $c}}
+
+# channel A tracks, top to bottom; the nets on one track lie side by side along it
+set CHA [list VDDA [concat [lindex $MOUT 0] nbias] {*}[lrange $MOUT 1 end] \
+             [concat [lindex $COUT 0] IBN] {*}[lrange $COUT 1 end]]
+set k 0
+foreach t $CHA {
+    foreach net $t {set TY($net) [expr {$p1bot - $CH - $k * $TP}]}
+    incr k
+}
+set yVDDA $TY(VDDA); set yN $TY(nbias); set yVA $TY(VA); set ylast [expr {$p1bot - $CH - ($k - 1) * $TP}]
+
 foreach {i m} $P2pairs {dev $i sg13_lv_pmos $CAS_W $CAS_L 0}
 dev XMPB sg13_lv_pmos $PB_W $PB_L 0
 dev XMPC sg13_lv_pmos $PC_W $PC_L 0
-set p2top [expr {$yVB - $CH}]
+set p2top [expr {$ylast - $CH}]
 set wmax [expr {max($CAS_W, $PB_W, $PC_W)}]
 # bottom-aligned so that the gate contacts line up: place by the tallest unit's top
 set padh [expr {$gpc + $cs / 2.0 + $psr}]
 set p2y0 [expr {$p2top - $wmax - $padh}]
 
-# P1's stubs first (they set where P2's may go)
-foreach {i net_d net_s} {XDM1 VDDA VDDA XMA na VDDA XMREF - VDDA XMG ng VDDA XMB nb VDDA XDM2 VDDA VDDA
-                         XMBS nbias VDDA XMIBN IBN VDDA} {
+# P1's stubs first (they set where P2's may go): drain to its net's track (none for the diode),
+# source to VDDA
+foreach i $P1 {
     set p [geo $i]
-    foreach {side net} [list xd $net_d xs $net_s] {
-        if {$net eq "-"} continue
-        set yt [dict get {VDDA 0 na 1 ng 1 nb 1 nbias 1 IBN 2} $net]
-        tostub [dict get $p $side] [expr {[dict get $p yd0] + 0.1}] [lindex $tA $yt] $net
+    foreach {side net} [list xd $DRAIN($i) xs VDDA] {
+        if {$net eq "VG"} continue
+        tostub [dict get $p $side] [expr {[dict get $p yd0] + 0.1}] $TY($net) $net
     }
 }
-tie_gate XMREF west    ;# MREF is the mirror's diode: VG on its drain
-tie_gate XDM1 east     ;# dummies off: gate on the source, VDDA
-tie_gate XDM2 east
+foreach i $MDIODE {tie_gate $i west}   ;# the reference is the mirror's diode: VG on its drain
+foreach i $MDUM {tie_gate $i east}     ;# dummies off: gate on the source, VDDA
 
 foreach {i m} $P2pairs {
     lassign [bb $i] x0 y0 x1 y1
@@ -234,7 +289,7 @@ foreach {i m} $P2pairs {
     place $i [expr {$xc - ($x1 - $x0) / 2.0}] $p2y0
 }
 # right part: MPB then MPC, each moved right in 0.05 um steps until its source stub is clear
-set x [lindex [bb XDC3] 2]
+set x [lindex [bb [lindex $P2pairs end-1]] 2]
 foreach i {XMPB XMPC} {
     lassign [bb $i] x0 y0 x1 y1
     while 1 {
@@ -246,17 +301,16 @@ foreach i {XMPB XMPC} {
     set x [expr {$x + $x1 - $x0}]
 }
 set p2right [lindex [bb XMPC] 2]
-set yPad2 [dict get [geo XCA] yp]
-foreach {i net_d net_s} {XDC1 VDDA VDDA XCA VA na XDC2 VDDA VDDA XCG VBG ng XCB VB nb XDC3 VDDA VDDA
-                         XMPB - VDDA XMPC - VDDA} {
+set yPad2 [dict get [geo [lindex $CROW 0]] yp]
+set CNET(XMPB) {- VDDA}; set CNET(XMPC) {- VDDA}
+foreach i [concat [lmap {c m} $P2pairs {set c}] XMPB XMPC] {
     set p [geo $i]
-    foreach {side net} [list xd $net_d xs $net_s] {
+    foreach {side net} [list xd [lindex $CNET($i) 0] xs [lindex $CNET($i) 1]] {
         if {$net eq "-"} continue
-        set yt [dict get {VDDA 0 na 1 ng 1 nb 1 VA 2 VBG 3 VB 4} $net]
-        tostub [dict get $p $side] [expr {[dict get $p yd1] - 0.1}] [lindex $tA $yt] $net
+        tostub [dict get $p $side] [expr {[dict get $p yd1] - 0.1}] $TY($net) $net
     }
 }
-foreach i {XDC1 XDC2 XDC3} {tie_gate $i east}
+foreach i $CDUM {tie_gate $i east}
 tie_gate XMPB west     ;# IBP diode
 tie_gate XMPC west     ;# VCAS diode
 
@@ -266,8 +320,8 @@ proc span {net} {
     foreach s $::STUBS {if {[lindex $s 3] eq $net} {lappend xs [lindex $s 0]}}
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
-# na, ng, nb: each joins a mirror drain to its cascode source, in its own column
-foreach net {na ng nb} {lassign [span $net] a b; track $yN $a $b}
+# each output's net joins its mirror units' drains to its cascode's source, on its own track
+foreach net $MOUT {lassign [span $net] a b; track $TY($net) $a $b}
 
 # =====================================================================================
 # channel B and the N row: MDRV, then MNB MNP MNC (their gates one nbias bar below them)
@@ -290,7 +344,7 @@ foreach i {XMNB XMNP XMNC} {dev $i sg13_lv_nmos $NB_W $NB_L 0}
 set nwmax [expr {max($DRV_W, $NB_W)}]
 set nry0 [expr {$yVSS - $CH - $nwmax - $padh}]
 # east of the cascode row's last dummy, and at least 1.5 um east of the array's tie mesh
-set x [expr {max([lindex [bb XDC3] 2], $arrayw + $TAP / 2 + 1.5)}]
+set x [expr {max([lindex [bb [lindex $P2pairs end-1]] 2], $arrayw + $TAP / 2 + 1.5)}]
 foreach i $NR {
     lassign [bb $i] x0 y0 x1 y1
     place $i $x $nry0
@@ -308,7 +362,7 @@ foreach {i net_d net_s} {XMDRV VG VSS XMNB - VSS XMNP IBP VSS XMNC VCAS VSS} {
 tie_gate XMNB west     ;# nbias diode
 # gate-contact stubs from P2 down to channel B: cascodes to VCAS, MPB to IBP, MPC to VCAS,
 # each at the first free place along its gate contact
-foreach {i net} {XCA VCAS XCG VCAS XCB VCAS XMPB IBP XMPC VCAS} {
+foreach {i net} [concat {*}[lmap c $CROW {list $c VCAS}] XMPB IBP XMPC VCAS] {
     set p [geo $i]
     set yt [lindex $tB [dict get {VCAS 0 IBP 1} $net]]
     set xc [dict get $p xc]; set ph [expr {[dict get $p ph] - 0.15}]
@@ -404,7 +458,7 @@ lassign [span VDDA] a b
 set xL [expr {$ax0 - 1.0}]                     ;# VDDA riser, west of everything
 set xR [expr {max($p2right, $nrright, $b) + 1.0}]  ;# VDDA riser, east of everything
 track $yVDDA $xL $xR
-foreach {net y} [list VA $yVA VBG $yVBG VB $yVB] {lassign [span $net] a b; track $y $xl $b}
+foreach net $COUT {lassign [span $net] a b; track $TY($net) $xl $b}
 # VA: Metal3 from the array's VA line up to its track
 via2 $xva $yVA
 vline $xva $yva $yVA
@@ -428,9 +482,9 @@ via2 $xvg $yVG
 vline $xvg $yVG $yPad1
 via2 $xvg $yPad1
 # VG bus over P1's gate contacts (not the dummies')
-set pa [geo XMA]; set pi [geo XMIBN]
+set pa [geo [lindex $MGATE 0]]; set pi [geo XMIBN]
 track $yPad1 [expr {min([dict get $pa xc], $xvg)}] [expr {max([dict get $pi xc], $xvg)}]
-foreach i {XMA XMREF XMG XMB XMBS XMIBN} {
+foreach i [concat $MGATE XMBS XMIBN] {
     set xc [dict get [geo $i] xc]
     rect via1 [expr {$xc - 0.1}] [expr {$yPad1 - 0.1}] [expr {$xc + 0.1}] [expr {$yPad1 + 0.1}]
     rect m1 [expr {$xc - 0.15}] [expr {$yPad1 - 0.11}] [expr {$xc + 0.15}] [expr {$yPad1 + 0.11}]
@@ -467,9 +521,9 @@ foreach {name layer x y} [list \
     VSS  m1 [expr {$ax0}] [expr {$ay0}] \
     VC   m1 [dict get [geo XMDRV] xc] [dict get [geo XMDRV] yp] \
     VA   m2 [expr {$xl}] $yVA \
-    VB   m2 [expr {$xl}] $yVB \
+    VB   m2 [expr {$xl}] $TY(VB) \
     QB   m3 $xqb $yqb(1) \
-    VBG  m2 [expr {$xl}] $yVBG \
+    VBG  m2 [expr {$xl}] $TY(VBG) \
     IBP  m2 [expr {$xR - 0.7}] $yIBP \
     IBN  m2 [expr {$xR - 0.7}] $yVA \
     VG   m2 [dict get $pa xc] $yPad1] {

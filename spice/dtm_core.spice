@@ -17,20 +17,22 @@
 * TC at tt from 85 to 109 and 120 ppm/C (the OTA's systematic offset drift over temperature
 * changes, which R2/R1 was set with), so L stays 2 um (doc/failures.md, F12)
 XMDRV VG VC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
-* reference diode: the same 5u/10u unit as the mirror outputs (1:1). 50 um^2 gives sigma(VT)
-* 0.31 mV by the kit's 2.2 mV*um; W/L 0.5 at 1.3 uA sits in moderate inversion (gm/Id about 7.4
-* /V at tt) at a VSG of about 0.59 V at tt, 1.2 V, so an output's current error is about 0.25%
-* (VT 0.23%, width 0.08%, mobility 0.05%). Its 0.4 pF of gate a unit puts the VG pole near the
-* core loop's crossing; the error OTA's zero (XRZ1, XRZ2) holds the phase margin (above 60 deg)
-XMREF VG VG VDDA VDDA sg13_lv_pmos w=5u l=10u ng=1 m=1
+* mirror: each side (reference, A, B, VBG) is two 2.5u/10u units drawn common-centroid (REF G A B
+* B A G REF); one unit for all, as a 5u/10u unit carries 4% less at the same VSG (narrow width)
+* reference diode: 50 um^2 a side, sigma(VT) 0.31 mV; W/L 0.5 a side at 1.3 uA, moderate inversion
+* (gm/Id about 7.4 /V); its 0.4 pF of gate sets the VG pole, held by the OTA's zero (XRZ1, XRZ2)
+XMREF1 VG VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
+XMREF2 VG VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 
-* --- three matched cascoded mirror outputs, each its own instance ---
-* A and B errors reach Vref through R3/(Z_B - Z_A), as the OTA's offset does (6.7 to 7.0 mV of
-* Vref a mV over the corners), so the units are sized for matching (review item RV-3: 1.5u/3u
-* units gave 2.2% of Vref's 2.4% sigma)
-XMA  na VG VDDA VDDA sg13_lv_pmos w=5u l=10u ng=1 m=1
-XMB  nb VG VDDA VDDA sg13_lv_pmos w=5u l=10u ng=1 m=1
-XMG  ng VG VDDA VDDA sg13_lv_pmos w=5u l=10u ng=1 m=1
+* --- three matched cascoded mirror outputs ---
+* A and B: an A/B current error reaches Vref about sevenfold, so they take the row's middle (ABBA)
+XMA1 na VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
+XMA2 na VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
+XMB1 nb VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
+XMB2 nb VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
+* VBG: its current error reaches Vref one to one
+XMG1 ng VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
+XMG2 ng VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 * cascodes: W/L 2/1, low current density so each needs little VSD; they hold the mirror
 * VSD equal on all three outputs, which sets the supply rejection of VBG (DR-3)
 XCA  VA  VCAS na VDDA sg13_lv_pmos w=4u l=2u ng=1 m=1
@@ -53,7 +55,7 @@ XQ2_7 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 XQ2_8 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 
 * --- bias branch (DR-2): 0.25 uA each, all from the core's own current ---
-* W/L 1/10, a fifth of the unit's 0.5 on the unit's L, aims at I/5 (0.26 uA); the copies carry
+* W/L 1/10, a fifth of the reference's 0.5 on its L, aims at I/5 (0.26 uA); the copies carry
 * about 0.30 to 0.32 uA at tt (review of the core-loop change, RC-9: their VSD exceeds the
 * reference diode's); bias currents need no matching
 XMBS nbias VG VDDA VDDA sg13_lv_pmos w=1u l=10u ng=1 m=1
@@ -63,7 +65,7 @@ XMNP IBP nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPB IBP IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=1
 * cascode bias: a PMOS diode at about 12x the cascodes' current density (0.32 uA in W/L 0.033
 * against 1.3 uA in W/L 2) puts VCAS about 0.28 V below what the cascodes need, which is the
-* mirror outputs' VSD (0.28 V at tt, 1.2 V: the 5u/10u units' saturation, gm/gds about 50); the
+* mirror outputs' VSD (0.28 V at tt, 1.2 V: the mirror units' saturation, gm/gds about 50); the
 * VBG cascode keeps about 0.17 V at ss_cold, 1.08 V (vbg_stack)
 XMNC VCAS nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPC VCAS VCAS VDDA VDDA sg13_lv_pmos w=0.5u l=15u ng=1 m=1

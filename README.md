@@ -111,7 +111,7 @@ where named. Pictures rendered by `scripts/plot_layout.py` (KLayout):
 
 | block | placement | own row | planted fault |
 |---|---|---|---|
-| dtm_core (`doc/layout_dtm_core.png`) | nine DTMOSTs in a 3x3 common centroid, Q1 in the middle, each in its own n-well; mirror row with the reference and outputs symmetric, dummies at the ends; cascode row under it | ptat_ratio (the PTAT step against a reference pair) | one Q2 unit's source on VA (lvs) |
+| dtm_core (`doc/layout_dtm_core.png`) | nine DTMOSTs in a 3x3 common centroid, Q1 in the middle, each in its own n-well; mirror row of equal units, each side two of them in nested common centroid (R G A B B A G R), dummies at the ends; cascode row under it | ptat_ratio (the PTAT step against a reference pair) | one Q2 unit's source on VA (lvs) |
 | err_ota (`doc/layout_err_ota.png`) | ABBA input pair in one n-well, common-centroid load mirror, dummies; six-finger tail; 8 pF Cc over the rows; RZ bars east | ota_gain (open-loop gain, at least 40 dB) | one input-pair half's gate on INM (lvs) |
 | res_array (`doc/layout_res_array.png`) | one row of 134 rppd units interdigitated (R2A and R2B side by side, each string symmetric about the centre), a dummy at each end | r2a_r1 (R2A/R1 within 0.5% of its count ratio) | a dummy joined into R1 (lvs) |
 

@@ -401,3 +401,15 @@ block named, run with the kit's models at tt).
   runs (fs_cold, seed 25) stopped: its sweep's transient fallback failed ('timestep too
   small'), a point the 1 mV steps of CI-D had passed. Open: a way past F9's stop that allows longer steps, or fewer model evaluations per
   wake-up (the sequencer's 422 transistors are 71% of the macro's 592).
+
+## F21. Halving only A and B moved Vref by 4% (RV-21)
+- Seen: A and B drawn as two 2.5u/10u halves each (ABBA), the reference and VBG's output still one
+  5u/10u unit each: vref 0.5759 V at tt, 1.2 V on the extraction (0.6004 V before), and 0.5757 V on
+  the schematic.
+- Cause: narrow width. In the kit's model two 2.5u/10u units carry 4.3% more than one 5u/10u unit
+  at the same VSG (0.55 to 0.63 V at tt, a scratch deck; one 5u unit with ng=2 the same as the
+  halves). The loop sets A's and B's current, so the reference and VBG's output carried 4% less.
+- Fix: every side of the mirror (reference, VBG, A, B) is two 2.5u/10u units, drawn nested common
+  centroid (R G A B B A G R) with a dummy at each end. vref 0.6003 V at tt, 1.2 V, within 0.15 mV of
+  the earlier design at all five corners (27 C); the mismatch row's sigma/mean over 150 samples
+  (seeds default, 2 and 3) 1.27% against 1.22% for the earlier design.
