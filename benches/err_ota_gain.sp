@@ -1,13 +1,10 @@
-* err_ota_gain: open-loop DC gain of the error OTA alone (signoff supplies its drawn netlist)
+* Inigap error OTA open-loop gain, the drawn block alone
+* Open-loop DC gain of the error OTA alone (signoff supplies its drawn netlist)
 * Inputs at a common mode of {vcm} (VA and VB in the core); the tail biased as in the core: IBP
 * from a PMOS diode (w 2u l 4u, as in dtm_core) fed by an ideal {ibias} sink, so the tail
 * carries six times that. A DC servo (1 GH into 1 GF, open at the measuring frequency) moves
 * INM until OUT sits at {vout}, near VC's level in the core (0.29 to 0.35 V), so the operating
 * point is the one the core loop holds; the AC drive is then open loop.
-*   gain_db   20 log10 of v(OUT)/v(INP - INM) at 1 mHz (Cc's pole is near 20 Hz), refused when
-*             its sign is wrong (INP must be the non-inverting input) or off the working state
-*   vos_mv    INP - INM at that operating point (systematic offset)
-*   vtail_v   VDDA - ntail, the tail's VSD
 * Working state: OUT within 5 mV of {vout} (the servo holds it, which it cannot with the
 * inputs' sense reversed) and |vos| under 20 mV.
 .param vcm=0.36 vout=0.36 ibias=0.25u
@@ -25,6 +22,11 @@ LS s1 sv 1G
 CS sv 0 1G
 EX x cm sv 0 1
 .control
+* figures:
+*   gain_db   20 log10 of v(OUT)/v(INP - INM) at 1 mHz (Cc's pole is near 20 Hz), refused when
+*             its sign is wrong (INP must be the non-inverting input) or off the working state
+*   vos_mv    INP - INM at that operating point (systematic offset)
+*   vtail_v   VDDA - ntail, the tail's VSD
 op
 let vo = v(out)
 let vos = (v(inp) - v(inm))*1000

@@ -1,4 +1,5 @@
-* junction: source-to-well junction current of one DTMOST unit at the core's bias, as a share
+* Inigap DTMOST source-to-well junction current
+* Source-to-well junction current of one DTMOST unit at the core's bias, as a share
 * of the unit's current. Drain, gate and well each have their own 0 V source, so the well's
 * current is the source-well junction's (the drain-well junction sits at 0 V). The vertical path
 * from the n-well to the substrate is not modelled by the kit, and is not in this figure.

@@ -1,16 +1,9 @@
-* loop_core: loop gain of the core loop, broken at VC one level up (inigap_brk's VCO/VCI),
+* Inigap core loop gain and phase margin, loop broken at VC
+* Loop gain of the core loop, broken at VC one level up (inigap_brk's VCO/VCI),
 * by Middlebrook's double injection: a voltage run gives Tv = -v(VCO)/v(VCI), a current run
 * Ti = i(to VCO)/i(to VCI); T = (Tv Ti - 1)/(Tv + Ti + 2). Load {cload} of cap_cmim on VREF.
 * T is the loop gain of a negative-feedback loop, so its phase at 10 Hz is near 0 deg. cph() is
 * continuous over the sweep; the whole turns at 10 Hz are taken off, so the phase is not folded.
-*   ugf_khz     where |T| crosses 0 dB for the last time in the sweep
-*   pm_deg      180 + the phase there; refused when |T| at 10 Hz is not above 0 dB, when |T| is
-*               still above 0 dB at 100 MHz (no last crossing in the sweep), when the phase at
-*               10 Hz is more than 90 deg from 0 (not negative feedback), or when the margin is
-*               outside 0..180 deg (an unstable loop gives a negative one)
-*   gm_db       minus |T| in dB where the phase first reaches -180 deg; a line says so when it does
-*               not within the sweep
-*   dc_gain_db  |T| at 10 Hz; vref_v the operating point's VREF
 * All are refused off the working state.
 .include spice/inigap.spice
 .param cload=10p
@@ -40,6 +33,15 @@ VRI ready_i 0 {vdd}
 .nodeset v(xdut.xpwr.sx)={vdd} v(xdut.xpwr.rr)=0
 .options rshunt=1e12
 .control
+* figures:
+*   ugf_khz     where |T| crosses 0 dB for the last time in the sweep
+*   pm_deg      180 + the phase there; refused when |T| at 10 Hz is not above 0 dB, when |T| is
+*               still above 0 dB at 100 MHz (no last crossing in the sweep), when the phase at
+*               10 Hz is more than 90 deg from 0 (not negative feedback), or when the margin is
+*               outside 0..180 deg (an unstable loop gives a negative one)
+*   gm_db       minus |T| in dB where the phase first reaches -180 deg; a line says so when it does
+*               not within the sweep
+*   dc_gain_db  |T| at 10 Hz; vref_v the operating point's VREF
 * when Newton, gmin and source stepping all fail (at -40 C and 1.08 V they do), ngspice finds
 * the point by a short transient: 10 ns steps for 40 us (its default 100 ns steps stopped on
 * 'timestep too small' at ss_cold on the drawn blocks' extraction, RV-15; 10 us left loop_buf

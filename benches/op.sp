@@ -1,4 +1,5 @@
-* op: operating point of the whole macro, awake and settled (EN high, READY high, PRE low).
+* Inigap operating point, awake and settled, with its headroom margins
+* Operating point of the whole macro, awake and settled (EN high, READY high, PRE low).
 * Prints vref_v and the headroom margins of the architecture's budget table. Refuses vref_v
 * (prints no value) when the circuit is not in its working state: VBG out of 0.5..0.7 V,
 * |VA - VB| over 5 mV (the core loop not regulating), PRE high or READY low, or when the point

@@ -1,4 +1,5 @@
-* psrr: supply rejection at 1 kHz, VDD to VREF, awake and settled, 10 pF cap_cmim load.
+* Inigap supply rejection at 1 kHz
+* Supply rejection at 1 kHz, VDD to VREF, awake and settled, 10 pF cap_cmim load.
 * psrr_db = -20 log10 |v(vref)/v(vdd)| at 1 kHz. Refused when the operating point is not the
 * working state (VBG out of 0.5..0.7 V, |VA - VB| over 5 mV, PRE high, READY low).
 .include spice/inigap.spice

@@ -1,9 +1,8 @@
-* sleep: power-down current from power-up, the macro never woken. EN low throughout, bench clock
+* Inigap power-down current from power-up, never woken, sequencer on transistors
+* Power-down current from power-up, the macro never woken. EN low throughout, bench clock
 * (4 MHz, VDD swing) running, from the power-down operating point; 10 pF cap_cmim load. The
 * supply bench measures the sleep after a wake-up; this one the sleep a system sees before its
 * first enable, in 3 us instead of 20.
-*   idd_boot_na  mean VDD current over 1..3 us (eight clock periods), refused when VREF is above
-*                10 mV or READY above VDD/2 there (the macro is not asleep)
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
@@ -28,6 +27,9 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 * floor at every node
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
+* figures:
+*   idd_boot_na  mean VDD current over 1..3 us (eight clock periods), refused when VREF is above
+*                10 mV or READY above VDD/2 there (the macro is not asleep)
 save vref ready vdd#branch
 tran 1n 3u 0 3n
 let half = vddv/2

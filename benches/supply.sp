@@ -1,10 +1,7 @@
-* supply: supply current from one transient, bench clock (4 MHz, VDD swing) running throughout.
+* Inigap supply current awake and asleep, sequencer on transistors
+* Supply current from one transient, bench clock (4 MHz, VDD swing) running throughout.
 * EN low to 1 us (power-down), high to 13 us (wake-up, READY by 10.6 us at every corner), low
 * again to 20 us.
-*   idd_on_ua  mean VDD current over 11.5..12.5 us, READY high (refused if READY is low there or
-*              VREF is out of 0.5..0.7 V)
-*   idd_pd_na  mean VDD current over 17..20 us (12 clock cycles), after the pull-downs settle,
-*              the sequencer's domain off and its clock gated (DR-7)
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
@@ -37,6 +34,11 @@ XL4 vref 0 cap_cmim w={wcl} l={wcl}
 * of a nA to idd_pd (tt: 0.21 nA before it, 0.40 to 0.48 nA with it), on the safe side
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 cshunt=2e-15 rshunt=1e12
 .control
+* figures:
+*   idd_on_ua  mean VDD current over 11.5..12.5 us, READY high (refused if READY is low there or
+*              VREF is out of 0.5..0.7 V)
+*   idd_pd_na  mean VDD current over 17..20 us (12 clock cycles), after the pull-downs settle,
+*              the sequencer's domain off and its clock gated (DR-7)
 save vref ready vdd#branch
 tran 1n 20u 0 3n
 let half = vddv/2

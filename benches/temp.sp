@@ -1,4 +1,5 @@
-* temp: Vref over -40 to 125 C, box-method temperature coefficient.
+* Inigap Vref over temperature and its box-method TC
+* Vref over -40 to 125 C, box-method temperature coefficient.
 * tc_ppm = (max - min) / (Vref(27 C) * 165 K). Refuses both figures when any point of the sweep
 * is out of the working state (VBG out of 0.5..0.7 V, |VA - VB| over 5 mV, PRE high, READY low).
 .include spice/inigap.spice

@@ -101,6 +101,23 @@ doc/design_review.rst records: `make crossings` (each block's shortest bench at 
 of the ranges, signoff/crossings.toml) and `make rewake-1ms` (a second wake-up after a 1 ms
 sleep with the clock stopped, about 40 minutes a run).
 
+## Wake-up timing
+
+The sequencer (rtl/wake_seq.sv) counts rising CLK edges after the release of RST_N (edge 1 is
+the first that sync1 captures as high): edge 1 sets sync1, edge 2 sync2 (cnt = 0), edge 2+k
+makes cnt = k, edge 2+N_PRE sets PRE_DONE and edge 2+N_READY sets READY_I; the counter stops
+at edge 1+N_READY and from then on no flop changes state until RST_N falls (pwr_hdr also gates
+the clock off once READY_I is set). So PRE_DONE follows the release by (1+N_PRE) to (2+N_PRE)
+clock periods plus clock-to-Q, READY_I likewise with N_READY; a release inside sync1's recovery
+window may be counted from the next edge. At the 4 MHz clock and N_PRE = 10, N_READY = 28:
+PRE_DONE 2.75 to 3.0 us and READY_I 7.25 to 7.5 us after RST_N rises.
+
+N_READY was 36 until the wake bench at ss_cold gave READY 10.6 us after EN (doc/failures.md,
+F13), then 32 with N_PRE 16; once the parked output was held at VSS, VREF settled before the
+boost ended at the slowest corner and PRE falls after 10 counts; READY came after 24 until the
+core loop's zero resistor slowed the final approach at sf_hot (READY 0.02 us early, review
+RC-1), so it comes after 28.
+
 ## Drawn blocks
 
 Each block is one Magic Tcl script in `layout/` that places the kit's device generators and
