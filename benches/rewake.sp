@@ -7,8 +7,8 @@
 * ckstop = 1 stops the bench clock for the sleep (low from 13 us until 1 us before the second EN
 * rise), as a system that gates its clock while the reference sleeps would: a 1 ms sleep then has
 * no edges to resolve. With ckstop the run's longest step is 1 us and two grid sources (no load
-* on the circuit) put a time point every 20 ns over the first wake-up and the second, the wake
-* bench's longest step, so only the quiet sleep takes long steps.
+* on the circuit) put a breakpoint every 10 ns over the first wake-up and the second (the wake
+* bench's longest step is 20 ns), so only the quiet sleep takes long steps.
 .include spice/inigap.spice
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
@@ -18,8 +18,10 @@
 .param ckstop=0
 .param tmax=20n
 .param tck={t1-1u}
-* grid sources: breakpoints every 5 ns (a 20 ns trapezoid, 5 ns each side) from 0 to 13.5 us and
-* from 1 us before the second EN rise to the end; one pulse each without ckstop
+* grid sources: a breakpoint every 10 ns (a 20 ns triangle) from 0 to 13.5 us and from 1 us
+* before the second EN rise to the end, 3 ns off the clock's and EN's corners: two breakpoints that
+* should coincide differ by rounding near 1 ms, and the step between them stopped the run
+* ('timestep too small' at 1.024 ms); one pulse each without ckstop
 .param ngrid1={ckstop > 0.5 ? 675 : 1}
 .param ngrid2={ckstop > 0.5 ? 850 : 1}
 .param trun={ckstop > 0.5 ? 1u : tmax}
@@ -32,15 +34,18 @@ VDD vdd 0 {vdd}
 * output resistance of a small on-chip driver: real edges, no ideal source on a pin
 VENS ens 0 PWL(0 0 1u 0 1.001u {vdd} 13u {vdd} 13.001u 0 {t1} 0 {t1+1n} {vdd})
 REN ens en 1k
-VCKS ckr 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n)
-* the clock's enable: 1 always, or with ckstop low from 13 us to tck (1 ns edges, while the
-* free clock is low, so no runt pulse), and the pin's clock the free clock times the enable
-VCKE cke 0 PWL(0 1 13.0u 1 13.001u {1-ckstop} {tck} {1-ckstop} {tck+1n} 1)
-BCK cks 0 V = v(ckr)*v(cke)
+* the bench clock: one pulse train to the sleep and one from 1 us before the second EN rise. With
+* ckstop the first stops after the pulse that starts at 12.85 us and the second starts at tck, so
+* the sleep holds no edge and no breakpoint (a gated free-running source still breaks every
+* 125 ns); without ckstop the first runs throughout and the second starts after the run
+.param nck1={ckstop > 0.5 ? 52 : 1e6}
+.param tck2={ckstop > 0.5 ? tck : tend + 1u}
+VCK1 ck1 0 PULSE(0 {vdd} 0.1u 1n 1n 124n 250n {nck1})
+VCK2 cks ck1 PULSE(0 {vdd} {tck2} 1n 1n 124n 250n)
 RCK cks clk 1k
 XDUT vdd 0 en clk vref ready xbad inigap_cs
-VGR1 gr1 0 PULSE(0 1 0 5n 5n 5n 20n {ngrid1})
-VGR2 gr2 0 PULSE(0 1 {tck} 5n 5n 5n 20n {ngrid2})
+VGR1 gr1 0 PULSE(0 1 3n 10n 10n 0 20n {ngrid1})
+VGR2 gr2 0 PULSE(0 1 {tck+3n} 10n 10n 0 20n {ngrid2})
 RGR1 gr1 0 1k
 RGR2 gr2 0 1k
 XL1 vref 0 cap_cmim w={wcl} l={wcl}

@@ -413,3 +413,20 @@ block named, run with the kit's models at tt).
   centroid (R G A B B A G R) with a dummy at each end. vref 0.6003 V at tt, 1.2 V, within 0.15 mV of
   the earlier design at all five corners (27 C); the mismatch row's sigma/mean over 150 samples
   (seeds default, 2 and 3) 1.27% against 1.22% for the earlier design.
+
+## F22. Backward Euler with d_cosim writes past an array of ngspice's (RV-16)
+- Seen (scratch copies of the co-simulated wake deck at tt, 2026-12-26): with `.options
+  method=gear maxord=1` (the transistor benches' backward Euler, F9) ngspice 45 aborted with
+  'corrupted size vs. prev_size' as the transient started when the deck saved five vectors (it
+  ran with three, four or six). valgrind showed four 8-byte writes just past a 61.5 kB block at
+  the start of every such run, also in runs that went on to finish.
+- Isolated: none with the sequencer on transistors; none with adc_bridge and dac_bridge alone in
+  the same deck; none with d_cosim in a small deck; none without cshunt, rshunt or the nodesets
+  changing it; none with gear of order 2 or with trap. The d_cosim instance in the whole macro
+  together with maxord=1 is the condition.
+- Fix: the co-simulated benches (wake, ramp, rewake) use gear of order 2 with a 20 ns longest
+  step; the wake's transistor twin (wake_tr) uses gear of order 2 with the 3 ns step of F9, so the
+  two differ only in the sequencer. At tt: co-simulated t_settle 5.428 us, t_ready 7.853 us,
+  vout_peak 0.6215 V (52 s); twin 5.421 us, 7.853 us, 0.6216 V (219 s); backward Euler gave
+  5.352 us on both (its damping), trap 5.419 us. valgrind reports no invalid write with gear of
+  order 2.
