@@ -52,15 +52,15 @@ build/gds/%.gds: layout/%.tcl
 
 # outside CI: each block's shortest bench at the crossings of the ranges (signoff/crossings.toml);
 # the table goes to build/crossings.txt, and doc/design_review.rst records it
-crossings: tools layout
+crossings: tools layout cosim
 	signoff sim signoff/crossings.toml op psrr loop_core loop_buf dtm_core_ptat gain res_array_ratio \
 	  -j 6 --out build/crossings 2>&1 | tee build/crossings.txt
 	signoff sim signoff/crossings.toml wake -j 6 --out build/crossings_wake 2>&1 | tee -a build/crossings.txt
 
-# outside CI: a second wake-up after a 1 ms sleep with the clock stopped (second review case 1),
-# at the cold corners and tt (about 40 minutes a run on a loaded machine); the figures go to
-# build/rewake_1ms.txt, and doc/design_review.rst records them
-rewake-1ms: tools layout
+# a second wake-up after a 1 ms sleep with the clock stopped (second review case 1) at tt and the
+# cold corners (about 3 minutes a run); CI runs the cold corners (row rewake_1ms); the figures go
+# to build/rewake_1ms.txt
+rewake-1ms: tools layout cosim
 	signoff sim $(CONFIG) rewake --corner tt,ss_cold,fs_cold --at tsleep=1m --at ckstop=1 \
 	  -j 3 --out build/rewake_1ms 2>&1 | tee build/rewake_1ms.txt
 
