@@ -85,21 +85,31 @@ Verilog (iverilog, vvp), Yosys (with read_slang built in), Magic, python3 (with 
 module) and make; and the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). A missing
 tool or kit stops with a message.
 
-    make sim      # the macro's wake-up at typical: t_settle_us, t_ready_us, ready_margin_us, vout_peak_v
+    make sim      # the main job: builds the drawn blocks' layouts and the co-simulated
+                  # sequencer, then the macro's wake-up at typical (no OTA offset): t_settle_us,
+                  # t_ready_us, ready_margin_us, vout_peak_v, vref_v (about a minute)
     make check    # the tests: the drawn blocks' layouts, each block's signoff configuration
                   # (drc, lvs, its row), signoff run on signoff/inigap.toml, then the pending list
 
 `.ci/run` installs what the scripts use (scipy, matplotlib, klayout) and runs `make check`
-with an empty HOME. `signoff run` ends with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF
+with an empty HOME; its last line gives the run's wall time and the CPU time of every process it
+ran. `signoff run` ends with one verdict line: only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 Other targets: `make layout` (build/gds/BLOCK.gds from each layout/BLOCK.tcl, never
-committed), `make seq` (the sequencer's RTL bench alone), `make netlist` (regenerate
+committed), `make cosim` (the sequencer's RTL compiled for ngspice's d_cosim, which the
+transient benches run), `make seq` (the sequencer's RTL bench alone), `make netlist` (regenerate
 `spice/wake_seq.spice` from the RTL with Yosys; N_PRE and N_READY are make variables), `make
 res` (regenerate `spice/res_array.spice`). Two sweeps outside CI, whose results
 doc/design_review.rst records: `make crossings` (each block's shortest bench at the crossings
 of the ranges, signoff/crossings.toml) and `make rewake-1ms` (a second wake-up after a 1 ms
-sleep with the clock stopped, about 40 minutes a run).
+sleep with the clock stopped, at tt and the cold corners; CI runs the cold corners).
+
+The transient benches in which the sequencer counts (wake, ramp and brown-out, rewake) run its
+RTL co-simulated: ngspice's d_cosim runs rtl/wake_seq.sv in Icarus, with kit cells on VDDD at
+its pins (spice/inigap.spice, wake_seq_cs). The power-down benches (supply, sleep), where the
+logic's leakage is the figure, and one wake-up at typical (wake_tr, the co-simulated wake's
+twin) simulate its standard-cell netlist on transistors.
 
 ## Wake-up timing
 
@@ -137,8 +147,8 @@ where named. Pictures rendered by `scripts/plot_layout.py` (KLayout):
 | folder | what |
 |---|---|
 | `spice/` | one leaf block a file (dtm_core, res_array, err_ota, startup, vref_buf, pwr_hdr), the generated sequencer netlist (wake_seq) and the top (inigap, not a signoff cell) |
-| `rtl/`, `tb/` | the wake-up sequencer and its Icarus bench |
-| `benches/` | plain ngspice decks, one a bench: dtmost, junction, op, temp, psrr, loop_core, loop_buf, supply, sleep, wake, rewake, ramp, sg_dc, and the drawn blocks' own (dtm_core_ptat, err_ota_gain, res_array_ratio) |
+| `rtl/`, `tb/` | the wake-up sequencer, its Icarus bench and its wrapper for d_cosim |
+| `benches/` | plain ngspice decks, one a bench: dtmost, junction, op, temp, psrr, loop_core, loop_buf, supply, sleep, wake and its twin wake_tr (their body wake.inc), rewake, ramp, sg_dc, and the drawn blocks' own (dtm_core_ptat, err_ota_gain, res_array_ratio) |
 | `layout/` | one Magic Tcl script a drawn block (dtm_core, err_ota, res_array) |
 | `signoff/` | the configuration (inigap.toml), the drawn blocks' own (dtm_core, err_ota, res_array), the crossings' (outside CI), the locked limits and corners, the pending list |
 | `scripts/` | the sequencer's bench and synthesis, the resistor-array generator, the GDS post-step, the layout pictures |
