@@ -35,6 +35,10 @@ VRI ready_i 0 {vdd*(1-boost)}
 .nodeset v(xdut.vg)={vdd-0.6} v(xdut.ibp)={vdd-0.47} v(xdut.ibn)=0.32
 .nodeset v(xdut.xbuf.n1)={vdd-0.33} v(xdut.xbuf.nd)={vdd-0.33} v(xdut.xbuf.nz)={vdd-0.33}
 .nodeset v(xdut.xpwr.sx)={vdd} v(xdut.xpwr.rr)=0
+* and the switched rails, the enables and PRE at their awake levels: with the guesses above alone,
+* boosted at fs_cold on the drawn core, every stepping and then the transient fallback failed
+* (NaN in the EN buffer, doc/failures.md, F14)
+.nodeset v(xdut.vdda)={vdd} v(xdut.vddb)={vdd} v(xdut.enb)=0 v(xdut.parkb)={vdd} v(xdut.pre)={vdd*boost}
 .options rshunt=1e12
 .control
 * figures:
