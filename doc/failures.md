@@ -430,3 +430,23 @@ block named, run with the kit's models at tt).
   vout_peak 0.6215 V (52 s); twin 5.421 us, 7.853 us, 0.6216 V (219 s); backward Euler gave
   5.352 us on both (its damping), trap 5.419 us. valgrind reports no invalid write with gear of
   order 2.
+
+## F23. Device comments that carried history (RV-23)
+- Seen (review of the corners landing, RV-23): device comments in startup, vref_buf, dtm_core and
+  err_ota held dates, scratch runs and review ids over several lines.
+- Fix: each device keeps its size reason in a line or two; what the comments recorded is kept
+  here, as they said it:
+  - err_ota, RZ: at 41 kOhm (0.5u/40u bars) the cold corners crossed above the zero, where the
+    loop gain is flat: gain margin 9.45 dB at fs_cold and 8.2 dB with rppd wcs; 34 kOhm gave
+    64.6 deg and 10.6 dB at worst (review of the core-loop change, RC-3). The plain 5T OTA
+    reached only 35 dB (the long NMOS load's gds at 0.35 V), F2.
+  - vref_buf, XRZ: 40 squares gave 40 deg at a 41 MHz crossover boosted at ss_cold with I_IBN
+    30% high; 28 squares keep a gain margin of at least 11.8 dB there; idle, the small
+    right-half-plane zero costs 0.9 deg against 40 squares at 20 pF, ff_hot. XCC: 5 pF gave
+    54 deg at 20 pF idle at ff_hot; 2 V/us of boosted slew would need 3.2 pF, which gave 45 to
+    47 deg there. XMPD: a lone park switch gives -1.2 mV of offset at ff_hot from XMPK's leak.
+    XPO: without it OUT stood at 0.45 V at tt, 10 pF (the parked N1's rise through Cc) and the
+    buffer first pulled it back down while VBG was still at 0 V (DR-9); with it VREF was within
+    1 mV of final 2.3 us (tt, fs_cold) and 3.2 us (ss_cold) after EN, before the boost ended,
+    its highest value 0.601, 0.635 and 0.629 V (scratch wake decks, corners issue). Boosted IBN
+    reaches 0.62 V with I_IBN 30% high, inside the start-up source's compliance (VDDB - 0.25 V).
