@@ -14,7 +14,7 @@ VC vc 0 0
 VG vg vdda 0
 BA vdda va I = {iq} * (temper + 273.15) / 300.15
 BB vdda qb I = {iq} * (temper + 273.15) / 300.15
-XDUT vdda 0 vc va vb qb vbg ibp ibn vg dtm_core
+XDUT vdda 0 vc va vb qb vbg ibp ibn vg can dtm_core
 * reference pair: the block's unit, W/L 4/4, gate = drain = well = 0 V
 BR1 vdda ra I = {iq} * (temper + 273.15) / 300.15
 BR2 vdda rb I = {iq} * (temper + 273.15) / 300.15

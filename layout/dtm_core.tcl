@@ -5,23 +5,28 @@
 #
 # Floor plan, top to bottom:
 #   n-tap stripe (VDDA) over one n-well that holds every VDDA PMOS
-#   P1: Dm R1 G1 A1 B1 B2 A2 G2 R2 Dm | MBS MIBN   gate contacts on top, joined by the VG bus (Metal2)
-#   channel A: Metal2 tracks VDDA, ng/nbias, na, nb, VA/IBN, VB, VBG; Metal1 stubs come down from P1, up from P2
-#   P2: Dc Dc CG CA CB Dc Dc Dc Dc Dc | MPB MPC   gate contacts below, each cascode under one unit of its output
+#   P1: Dm R1 G1 A1 B1 K B2 A2 G2 R2 Dm | MBS MIBN   gate contacts on top, joined by the VG bus (Metal2)
+#   channel A: Metal2 tracks VDDA, ng/nbias, na, nb, nk, VA/IBN, VB, VBG, CAN; Metal1 stubs come
+#     down from P1, up from P2
+#   P2: Dc Dc CG CA CB CK Dc Dc Dc Dc Dc | MPB MPC   gate contacts below, each cascode under one
+#     unit of its output
 #   channel B: Metal2 tracks VCAS, IBP, VG, VSS
 #   3x3 DTMOST array (Q1 in the middle) in a substrate-tie mesh  |  N row: MDRV MNB MNP MNC over a p-tap
 # The mirror row: each side (R reference, G, A, B) is two equal units, nested common-centroid about
 # the row's centre, so a linear gradient along the row gives no error between any two sides. A's
-# and B's errors reach Vref about sevenfold, G's one to one, so A and B take the middle (A B B A,
+# and B's errors reach Vref about sevenfold, G's one to one, so A and B take the middle (A B | B A,
 # as the OTA's input pair), where a curved gradient differs least between their places; G and R
-# flank them, a dummy at each end.
+# flank them, a dummy at each end. K, the supply-good detector's canary (one unit), sits at the
+# centre itself: the one place where a single unit shares the others' centroid, so a linear
+# gradient gives no error between K and G either, and K against G sets the detector's spread.
 # Metal1 runs vertical (stubs), Metal2 horizontal (tracks), Metal3 vertical (jumps between channels);
 # in the DTMOST array the anodes come up to Metal2 stripes and join on horizontal Metal3 lines.
 
 # ---- device sizes, as in spice/dtm_core.spice (um); a size change there changes only these ----
 set Q_W   4.0 ;  set Q_L   4.0    ;# XQ1, XQ2_1..8: DTMOST unit
-set MIR_W 2.5 ;  set MIR_L 10.0   ;# XMREF1/2, XMG1/2, XMA1/2, XMB1/2: the mirror's unit (and its dummies)
+set MIR_W 2.5 ;  set MIR_L 10.0   ;# XMREF1/2, XMG1/2, XMA1/2, XMB1/2, XMK: the mirror's unit (and its dummies)
 set CAS_W 4.0 ;  set CAS_L 2.0    ;# XCA, XCB, XCG: cascodes (and their dummies XDCn)
+set CK_W  2.0                     ;# XCK: the canary's cascode, half of XCG, CAS_L long
 set DRV_W 1.0 ;  set DRV_L 2.0    ;# XMDRV: NMOS driver
 set BS_W  1.0 ;  set BS_L 10.0    ;# XMBS, XMIBN: bias branch PMOS
 set NB_W  1.0 ;  set NB_L  4.0    ;# XMNB, XMNP, XMNC: bias branch NMOS
@@ -187,7 +192,7 @@ proc pin {name layer x y idx} {
 # One line a place, west to east, each the one MIR_W/MIR_L unit: instance, role, drain net. Roles:
 # dummy (off, gate on its source, VDDA), diode (gate on the drain: VG), out (the drain is a mirror
 # output's net, which gets its own track in channel A). One more matched output is two more lines
-# here (a pair about the centre) and one in CAS.
+# here (a pair about the centre) and one in CAS. XMK is the canary's one unit, at the centre.
 # =====================================================================================
 set MIR {
     XDM1   dummy VDDA
@@ -195,6 +200,7 @@ set MIR {
     XMG1   out   ng
     XMA1   out   na
     XMB1   out   nb
+    XMK    out   nk
     XMB2   out   nb
     XMA2   out   na
     XMG2   out   ng
@@ -224,20 +230,20 @@ set yPad1 [dict get [geo [lindex $MGATE 0]] yp]
 
 # =====================================================================================
 # P2: the cascode row, gate contacts below. One line an output: cascode, the mirror unit it sits
-# centred under (its output's westmost unit, so the output tracks run west short), output net;
-# its source is that unit's drain net. A cascode's VT error moves its output's current gm/gds
-# (about 50) times less than a mirror unit's does, so the cascodes need no common centroid. Every
-# other place of the mirror row gets a dummy (XDCn), so the row has a dummy at each end and no
-# gaps. MPB and MPC (diodes, gate tied to drain) follow, moved right until their source stubs
-# clear P1's drain stubs.
+# centred under (its output's westmost unit, so the output tracks run west short), output net,
+# width; its source is that unit's drain net. XCK sits under XMK, beside XCB. A cascode's VT error
+# moves its output's current gm/gds (about 50) times less than a mirror unit's does, so the
+# cascodes need no common centroid. Every other place of the mirror row gets a dummy (XDCn), so
+# the row has a dummy at each end and no gaps. MPB and MPC (diodes, gate tied to drain) follow,
+# moved right until their source stubs clear P1's drain stubs.
 # =====================================================================================
-set CAS {
-    XCA XMA1 VA
-    XCB XMB1 VB
-    XCG XMG1 VBG
-}
+set CAS [list \
+    XCA XMA1 VA  $CAS_W \
+    XCB XMB1 VB  $CAS_W \
+    XCG XMG1 VBG $CAS_W \
+    XCK XMK  CAN $CK_W]
 set P2pairs {}; set CROW {}; set COUT {}
-foreach {c m net} $CAS {set UNDER($m) [list $c $net]; lappend COUT $net}
+foreach {c m net w} $CAS {set UNDER($m) [list $c $net]; set CW($c) $w; lappend COUT $net}
 set k 0
 foreach m $MROW {
     if {[info exists UNDER($m)]} {
@@ -247,6 +253,7 @@ foreach m $MROW {
     } else {
         set c XDC[incr k]
         set CNET($c) {VDDA VDDA}
+        set CW($c) $CAS_W
     }
     lappend P2pairs $c $m
 }
@@ -262,7 +269,7 @@ foreach t $CHA {
 }
 set yVDDA $TY(VDDA); set yN $TY(nbias); set yVA $TY(VA); set ylast [expr {$p1bot - $CH - ($k - 1) * $TP}]
 
-foreach {i m} $P2pairs {dev $i sg13_lv_pmos $CAS_W $CAS_L 0}
+foreach {i m} $P2pairs {dev $i sg13_lv_pmos $CW($i) $CAS_L 0}
 dev XMPB sg13_lv_pmos $PB_W $PB_L 0
 dev XMPC sg13_lv_pmos $PC_W $PC_L 0
 set p2top [expr {$ylast - $CH}]
@@ -453,7 +460,7 @@ via2 $Q(XQ1,xs) $yva
 track $yva $xva $Q(XQ1,xs) m3
 
 # ---- channel A long tracks ----
-set xl [expr {$ax0}]                           ;# VA/VB/VBG end over the west tie column
+set xl [expr {$ax0}]                           ;# VA/VB/VBG/CAN end over the west tie column
 lassign [span VDDA] a b
 set xL [expr {$ax0 - 1.0}]                     ;# VDDA riser, west of everything
 set xR [expr {max($p2right, $nrright, $b) + 1.0}]  ;# VDDA riser, east of everything
@@ -526,7 +533,8 @@ foreach {name layer x y} [list \
     VBG  m2 [expr {$xl}] $TY(VBG) \
     IBP  m2 [expr {$xR - 0.7}] $yIBP \
     IBN  m2 [expr {$xR - 0.7}] $yVA \
-    VG   m2 [dict get $pa xc] $yPad1] {
+    VG   m2 [dict get $pa xc] $yPad1 \
+    CAN  m2 [expr {$xl}] $TY(CAN)] {
     pin $name $layer $x $y $k
     incr k
 }

@@ -1,31 +1,34 @@
 * dtm_core: DTMOST current-mode (Banba) core with its mirror and bias branch.
-* Ports: VDDA VSS VC VA VB QB VBG IBP IBN VG
+* Ports: VDDA VSS VC VA VB QB VBG IBP IBN VG CAN
 *   VC  : gate of the NMOS driver, from the error OTA (the core loop is broken here by loop_core)
 *   VA, VB, QB, VBG : nodes of res_array (VA = Q1, QB = Q2's sources, VBG = 0.6 V output)
 *   IBP : gate of the OTA's PMOS tail (a PMOS diode here, about 0.3 uA)
 *   IBN : about 0.3 uA sourced into the buffer's NMOS bias diode
 *   VG  : the mirror gate, taken out for the start-up's precharge current source
+*   CAN : the canary, a half copy of the VBG branch's mirror and cascode, sourcing about I/2 into
+*         the supply-good detector's resistor (pwr_hdr)
 * The OTA holds VA = VB; the driver pulls the diode-connected PMOS reference so VG sits one VSG
-* below VDDA at every supply (DR-1). Three matched cascoded outputs feed A, B and VBG.
+* below VDDA at every supply. Three matched cascoded outputs feed A, B and VBG.
 * Branch current I = VA/R2 + UT ln(8)/R1, about 1.25 uA at 27 C typical.
-.subckt dtm_core VDDA VSS VC VA VB QB VBG IBP IBN VG
+.subckt dtm_core VDDA VSS VC VA VB QB VBG IBP IBN VG CAN
 
 * --- driver and reference ---
 * driver: W/L 1/2 puts VC near 0.34 V at 1.3 uA, inside the OTA's output range at four corners;
 * at ff_hot, 27 C, VC sits up to 4 mV under the cascoded load's floor (1.32 V), and at 125 C
-* 30 to 80 mV under it at tt, sf_hot and ff_hot. L = 3 and 4 um cured that at 27 C but raised the
-* TC at tt from 85 to 109 and 120 ppm/C (the OTA's systematic offset drift over temperature
-* changes, which R2/R1 was set with), so L stays 2 um (doc/failures.md, F12)
+* 30 to 80 mV under it at tt, sf_hot and ff_hot. L stays 2 um: a longer L holds VC above the floor
+* at 27 C but raises the TC at tt, as the OTA's offset drift over temperature, which R2/R1 was set
+* with, changes (doc/failures.md, F12)
 XMDRV VG VC VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
-* mirror: each side (reference, A, B, VBG) is two 2.5u/10u units drawn common-centroid (REF G A B
-* B A G REF); one unit for all, as a 5u/10u unit carries 4% less at the same VSG (narrow width)
+* mirror: each side (reference, A, B, VBG) is two 2.5u/10u units drawn common-centroid about the
+* canary's one unit XMK (REF G A B K B A G REF); one unit for all, as a 5u/10u unit carries 4% less
+* at the same VSG (narrow width)
 * reference diode: 50 um^2 a side, sigma(VT) 0.31 mV; W/L 0.5 a side at 1.3 uA, moderate inversion
 * (gm/Id about 7.4 /V); its 0.4 pF of gate sets the VG pole, held by the OTA's zero (XRZ1, XRZ2)
 XMREF1 VG VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 XMREF2 VG VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 
 * --- three matched cascoded mirror outputs ---
-* A and B: an A/B current error reaches Vref about sevenfold, so they take the row's middle (ABBA)
+* A and B: an A/B current error reaches Vref about sevenfold, so they take the row's middle (AB BA)
 XMA1 na VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 XMA2 na VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 XMB1 nb VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
@@ -34,10 +37,20 @@ XMB2 nb VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 XMG1 ng VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 XMG2 ng VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 * cascodes: W/L 2/1, low current density so each needs little VSD; they hold the mirror
-* VSD equal on all three outputs, which sets the supply rejection of VBG (DR-3)
+* VSD equal on all three outputs, which sets the supply rejection of VBG
 XCA  VA  VCAS na VDDA sg13_lv_pmos w=4u l=2u ng=1 m=1
 XCB  VB  VCAS nb VDDA sg13_lv_pmos w=4u l=2u ng=1 m=1
 XCG  VBG VCAS ng VDDA sg13_lv_pmos w=4u l=2u ng=1 m=1
+
+* --- canary for the supply-good detector: the VBG branch's stack at half its width ---
+* Same L, same VG and VCAS, half of XMG's and XCG's W: the same current density, so the same VSD
+* in each device and the same knee as the VBG branch. Its resistor in pwr_hdr puts CAN 0.25 to
+* 0.31 V above VBG, so this stack runs out of headroom before the VBG branch as VDDA falls. Half
+* rather than a full copy: 0.65 uA rather than 1.3 uA, and 0.2 pF rather than 0.4 pF more on VG,
+* whose pole sits near the core loop's crossing (pm_core 2 deg lower with it) and which slows the
+* recovery from the start-up kick; its 0.33% of current mismatch is most of the detector's spread
+XMK  nk VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
+XCK  CAN VCAS nk VDDA sg13_lv_pmos w=2u l=2u ng=1 m=1
 
 * --- DTMOSTs: sg13_lv_pmos, gate = well = drain = VSS, the source is the diode's anode ---
 * unit W/L 4/4: long L keeps VA near 0.36 V at 27 C and above 0.2 V at ff 125 C (the
@@ -54,10 +67,10 @@ XQ2_6 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 XQ2_7 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 XQ2_8 VSS VSS QB VSS sg13_lv_pmos w=4u l=4u ng=1 m=1
 
-* --- bias branch (DR-2): 0.25 uA each, all from the core's own current ---
+* --- bias branch: 0.25 uA each, all from the core's own current ---
 * W/L 1/10, a fifth of the reference's 0.5 on its L, aims at I/5 (0.26 uA); the copies carry
-* about 0.30 to 0.32 uA at tt (review of the core-loop change, RC-9: their VSD exceeds the
-* reference diode's); bias currents need no matching
+* about 0.30 to 0.32 uA at tt, as their VSD exceeds the reference diode's; bias currents need
+* no matching
 XMBS nbias VG VDDA VDDA sg13_lv_pmos w=1u l=10u ng=1 m=1
 XMNB nbias nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 * OTA tail reference: NMOS sinks about 0.3 uA from a PMOS diode at IBP (the OTA tail is 6x it)
@@ -69,7 +82,7 @@ XMPB IBP IBP VDDA VDDA sg13_lv_pmos w=2u l=4u ng=1 m=1
 * VBG cascode keeps about 0.17 V at ss_cold, 1.08 V (vbg_stack)
 XMNC VCAS nbias VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMPC VCAS VCAS VDDA VDDA sg13_lv_pmos w=0.5u l=15u ng=1 m=1
-* buffer bias: I/5 sourced into IBN, W/L 1/10 as XMBS; 0.30 uA at tt (review of the change,
-* RC-9), above I/5 because its VSD (VDDA less the buffer's diode, about 0.4 V) exceeds the diode's
+* buffer bias: I/5 sourced into IBN, W/L 1/10 as XMBS; 0.30 uA at tt, above I/5 because its VSD
+* (VDDA less the buffer's diode, about 0.4 V) exceeds the diode's
 XMIBN IBN VG VDDA VDDA sg13_lv_pmos w=1u l=10u ng=1 m=1
 .ends dtm_core

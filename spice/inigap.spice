@@ -14,12 +14,15 @@
 * extracted netlist does not keep).
 .subckt inigap_brk VDD VSS EN CLK VOUT INN VCO VCI READY CLKG RST_N PRE_DONE READY_I VDDD vos=0
 * always-on: EN buffer, headers A/B/D, pull-downs, clock gate, supply-good detector, clamps
-XPWR VDD VSS EN CLK VDDA VDDB VDDD ENB PARKB CLKG RST_N PRE_DONE PRE READY_I READY VOUT IBP pwr_hdr
+XPWR VDD VSS EN CLK VDDA VDDB VDDD ENB PARKB CLKG RST_N PRE_DONE PRE READY_I READY VOUT IBP VBGS CAN pwr_hdr
 * core on VDDA
-XCORE VDDA VSS VCI VA VB QB VBG IBP IBN VG dtm_core
+XCORE VDDA VSS VCI VA VB QB VBG IBP IBN VG CAN dtm_core
 XRES VA VB QB VBG VSS res_array
 XOTA VDDA VSS VAI VB VCO IBP err_ota
 VOS VAI VA dc {vos}
+* VSGI joins VBG to the supply-good comparator's reference input (VBGS): 0 V in the macro; the
+* sg_dc bench steps it at 1.08 V to find the input difference the comparator has to spare
+VSGI VBGS VBG dc 0
 XSU VDDA VSS VBG VCI VG PRE BOOST ENB startup
 * buffer on VDDB, unity gain (INN joined to VOUT by inigap)
 XBUF VDDB VSS VBG INN VOUT IBN BOOST PARKB vref_buf
