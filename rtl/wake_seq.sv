@@ -14,8 +14,8 @@
 `timescale 1ns/1ps
 
 module wake_seq #(
-    parameter int N_PRE   = 10,   // cycles of the synchronised count until PRE_DONE
-    parameter int N_READY = 28    // cycles of the synchronised count until READY_I
+    parameter int N_PRE   = 4,    // cycles of the synchronised count until PRE_DONE
+    parameter int N_READY = 22    // cycles of the synchronised count until READY_I
 ) (
     input  logic CLK,
     input  logic RST_N,      // from pwr_hdr: low while EN is low or VDDD is not good

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # synth_wake_seq.sh: regenerate spice/wake_seq.spice from rtl/wake_seq.sv.
 #
-#   scripts/synth_wake_seq.sh [N_PRE=16] [N_READY=32] [SYNTH_DIR=folder]
+#   scripts/synth_wake_seq.sh [N_PRE=4] [N_READY=22] [SYNTH_DIR=folder]
 #
 # Make-style variables, from the command line or the environment. Run from the project root.
 # Yosys reads the RTL, chparam sets N_PRE and N_READY, scripts/synth_wake_seq.ys maps it to the
@@ -16,8 +16,8 @@ for a in "$@"; do
         *) echo "usage: $0 [N_PRE=n] [N_READY=n] [SYNTH_DIR=folder]" >&2; exit 2 ;;
     esac
 done
-N_PRE=${N_PRE:-16}
-N_READY=${N_READY:-32}
+N_PRE=${N_PRE:-4}
+N_READY=${N_READY:-22}
 [ -n "${PDK_ROOT:-}" ] || { echo "synth_wake_seq: PDK_ROOT is not set (the folder that holds ihp-sg13g2)" >&2; exit 2; }
 KIT_SPICE=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_LIB=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib

@@ -5,8 +5,8 @@
 `timescale 1ns/1ps
 
 module wake_seq_cosim #(
-    parameter int N_PRE   = 10,
-    parameter int N_READY = 28
+    parameter int N_PRE   = 4,
+    parameter int N_READY = 22
 ) (
     input  wire  CLK,
     input  wire  RST_N,
