@@ -2,8 +2,9 @@
 
 Inigap is a voltage-reference hard macro: a DTMOST Banba bandgap core with an error OTA, a
 start-up that senses the bandgap output and a precharge path, a two-stage buffer that drives
-10 pF, power-down headers with a supply-good detector (on the supply's level and, until READY,
-on whether the supply is still rising), and a wake-up sequencer in SystemVerilog synthesised to
+10 pF, power-down headers with a supply-good detector (on a canary copy of the core's VBG
+branch, which runs out of headroom first, and, until READY, on whether the supply is still
+rising), and a wake-up sequencer in SystemVerilog synthesised to
 the kit's standard cells. Its specification: sleep at under 100 nA
 and wake, settled to 1 mV, within 10 us, from 1.08 to 1.32 V and -40 to 125 C, with READY rising
 only after VREF has settled. The core (dtm_core, err_ota, res_array) is drawn in Magic and
@@ -15,7 +16,7 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 ```
  VDD ──┬──────────────────────────────────────────────────────────────────────────┐
        │ pwr_hdr (always on): EN buffer, headers A/B/D, pull-downs, clock gate,    │
-       │ supply-good detector (level on VDDA, slope of VDD), RST_N = EN and SG     │
+       │ supply-good detector (canary vs VBG, slope of VDD), RST_N = EN and SG     │
        │  header A ─▶ VDDA        header B ─▶ VDDB        header D ─▶ VDDD         │
        ▼                                                                          ▼
  ┌───────────┐ VC ┌─────────────────────────────┐ VBG ┌──────────────────┐ VOUT   wake_seq
@@ -119,14 +120,18 @@ makes cnt = k, edge 2+N_PRE sets PRE_DONE and edge 2+N_READY sets READY_I; the c
 at edge 1+N_READY and from then on no flop changes state until RST_N falls (pwr_hdr also gates
 the clock off once READY_I is set). So PRE_DONE follows the release by (1+N_PRE) to (2+N_PRE)
 clock periods plus clock-to-Q, READY_I likewise with N_READY; a release inside sync1's recovery
-window may be counted from the next edge. At the 4 MHz clock and N_PRE = 10, N_READY = 28:
-PRE_DONE 2.75 to 3.0 us and READY_I 7.25 to 7.5 us after RST_N rises.
+window may be counted from the next edge. At the 4 MHz clock and N_PRE = 4, N_READY = 22:
+PRE_DONE 1.25 to 1.5 us and READY_I 5.75 to 6.0 us after RST_N rises. RST_N rises only once the
+supply-good detector's canary says the core runs, so the count starts near the core's working
+point.
 
 N_READY was 36 until the wake bench at ss_cold gave READY 10.6 us after EN (doc/failures.md,
 F13), then 32 with N_PRE 16; once the parked output was held at VSS, VREF settled before the
-boost ended at the slowest corner and PRE falls after 10 counts; READY came after 24 until the
+boost ended at the slowest corner and PRE fell after 10 counts; READY came after 24 until the
 core loop's zero resistor slowed the final approach at sf_hot (READY 0.02 us early, review
-RC-1), so it comes after 28.
+RC-1), then after 28. With the canary detector (issue 12) RST_N rises once the core runs, so
+PRE falls after 4 counts and READY after 22 (after 20 READY followed the settled output by 0.9
+us at sf_hot; review of the detector, CD-4).
 
 ## Drawn blocks
 
@@ -138,7 +143,7 @@ where named. Pictures rendered by `scripts/plot_layout.py` (KLayout):
 
 | block | placement | own row | planted fault |
 |---|---|---|---|
-| dtm_core (`doc/layout_dtm_core.png`) | nine DTMOSTs in a 3x3 common centroid, Q1 in the middle, each in its own n-well; mirror row of equal units, each side two of them in nested common centroid (R G A B B A G R), dummies at the ends; cascode row under it | ptat_ratio (the PTAT step against a reference pair) | one Q2 unit's source on VA (lvs) |
+| dtm_core (`doc/layout_dtm_core.png`) | nine DTMOSTs in a 3x3 common centroid, Q1 in the middle, each in its own n-well; mirror row of equal units, each side two of them in nested common centroid about the canary's one unit K (R G A B K B A G R), dummies at the ends; cascode row under it | ptat_ratio (the PTAT step against a reference pair) | one Q2 unit's source on VA (lvs) |
 | err_ota (`doc/layout_err_ota.png`) | ABBA input pair in one n-well, common-centroid load mirror, dummies; six-finger tail; 8 pF Cc over the rows; RZ bars east | ota_gain (open-loop gain, at least 40 dB) | one input-pair half's gate on INM (lvs) |
 | res_array (`doc/layout_res_array.png`) | one row of 134 rppd units interdigitated (R2A and R2B side by side, each string symmetric about the centre), a dummy at each end | r2a_r1 (R2A/R1 within 0.5% of its count ratio) | a dummy joined into R1 (lvs) |
 

@@ -157,6 +157,12 @@ block named, run with the kit's models at tt).
 - Also kept: the flops' release follows the supply-good detector's snap by about 0.1 us (an RC
   and two inverters between SG and the RST_N gate, which also filters SG glitches), since the
   stop first sat exactly at the snap.
+- Again (issue 12): with the canary detector RST_N rises later (about 3.4 us after EN at tt),
+  and the wake-up's transistor twin (wake_tr, gear of order 2, 3 ns longest step) stopped at
+  3.38 us where RST_N rose while CLK was high and the clock gate started CLKG mid-phase
+  (trouble named at enb0 again). Scratch copies of that run went past it with trap, with
+  backward Euler and with a 2 ns longest step; the twin now takes 2 ns. The co-simulated
+  benches have no flop on transistors and keep their 20 ns step.
 
 ## F10. The rewake bench refused every figure
 - Seen: the CI run (2026-12-25): rewake at all five corners printed 'READY V off the working
@@ -305,6 +311,22 @@ block named, run with the kit's models at tt).
   whose current never changes, with the boost acting on slew alone, or a start-up that senses
   the mirror current instead of VBG (VBG overshoots to 0.89 to 1.0 V as the kick lifts VC until
   VBG reaches about 0.4 V) are the next candidates.
+- Attempt 4 (issue 12, RV-18; branch kick, not kept): the kick bounded by a replica of the
+  driver (the sense's pull-up current down a follower replica on a diode-connected copy of the
+  driver, so the kick's gate sat near the driver's VGS at 1.45 to 2.8 times the core current),
+  and a boost that fades: the boost copy's gate followed VG through a PMOS switch while PRE was
+  high and ramped to VDDA over 0.5 us (hot) to 2 us (cold) once PRE fell, from a mirror copy and
+  a PMOS pair under VDDA - VBG. Wake bench (co-simulated sequencer, drawn core, earlier detector):
+  vout_peak 0.612 / 0.642 / 0.600 / 0.579 / 0.637 V at tt / ss_cold / ff_hot / sf_hot / fs_cold
+  (was 0.622 / 0.673 / 0.781 / 0.608 / 0.722 V), met at every corner and still with the canary
+  detector. Not kept: its ramp network leaves three nodes (the ramp gate, the ramp node and the
+  pair's middle) at VDDA with no current in DC, and with the canary detector the sg_dc bench's
+  operating points at fs_cold failed in 7 of 25 mismatch seeds (77 transient fallbacks in 31
+  runs, 2 to 5 minutes a run), 14 of 30 with the thin-oxide pull-ups of F24; without the PMOS
+  pair 4 of 6 seeds still failed and the wake-up at sf_hot settled after READY (-0.86 us). With
+  this start-up the same bench failed 1 of 31 (16 fallbacks). Next: the bound and the fade
+  without nodes that DC leaves undefined (a bias path through each, or the fade's ramp from a
+  current that also flows in DC).
 
 ## F16. Larger mirror units cost the core loop's phase margin (F4 again) and headroom
 - Seen (core-loop work, schematic, mismatch over 50 samples at tt, pm_core at fs_cold, 10 pF):
@@ -337,8 +359,10 @@ block named, run with the kit's models at tt).
   (0.1 V) at once, which partly undoes F1's current limit.
 - Fix so far: RZ 34 kOhm and READY after 28 counts instead of 24 (1 us later); keeping the
   kick's current out of RZ is open.
+- Since (issue 12): a kick bounded by a replica of the driver held VBG's overshoot at ff_hot to
+  0.60 V, but was not kept (F15, attempt 4).
 
-## F19. Supply-good lets go below the core's regulation and, under mismatch, never releases (RV-9, SL-13; open)
+## F19. Supply-good lets go below the core's regulation and, under mismatch, never releases (RV-9, SL-13)
 - Seen (detector work, sg_dc bench: VDD swept down by .dc with the macro awake, commit 0938e20
   and again on 40150bc): supply-good lets go 148 mV (tt), 413 mV (ff_hot, VREF 211 mV low) and
   344 mV (sf_hot) below the supply at which the core stops regulating, 2 to 35 mV at the cold
@@ -365,6 +389,13 @@ block named, run with the kit's models at tt).
 - Next: hold the test stack's bottom at VOUT with a small NMOS-input follower (no current into
   VREF), larger IBP copies for less spread, and hysteresis the operating point tolerates.
   The rows sg_letgo and sg_release_mc (sg_dc bench) show the failing case at every corner.
+- Fix (issue 12, the review's proposal RV-17, reviewed before landing: doc/design_review.rst,
+  CD rows): a canary in dtm_core, one more mirror unit and a half-width cascode on VG and VCAS
+  (half the VBG branch), sources I/2 into a string of 133 res_array units in pwr_hdr; a lv NMOS
+  pair compares the string's tap with VBG through a 2:5 mirror (a built-in offset of n UT ln 2.5)
+  and says good while the canary keeps its headroom. The regulating supply is now VREF's 1 mV
+  deviation from its value at 1.08 V (RV-22). The tap's setting is F25; the figures are in
+  doc/design_review.rst (CD rows) and the README's results.
 
 ## F20. The CI run stays over 45 minutes: the transients' cost is the models' (RV-1, open)
 - Seen: CI-D took 63.1 minutes on 8 cores and the landing's run 67.6; the issue asks for 45.
@@ -432,8 +463,8 @@ block named, run with the kit's models at tt).
   order 2.
 
 ## F23. Device comments that carried history (RV-23)
-- Seen (review of the corners landing, RV-23): device comments in startup, vref_buf, dtm_core and
-  err_ota held dates, scratch runs and review ids over several lines.
+- Seen (review of the corners landing, RV-23): device comments in startup, vref_buf, dtm_core,
+  err_ota and pwr_hdr held dates, scratch runs and review ids over several lines.
 - Fix: each device keeps its size reason in a line or two; what the comments recorded is kept
   here, as they said it:
   - err_ota, RZ: at 41 kOhm (0.5u/40u bars) the cold corners crossed above the zero, where the
@@ -450,3 +481,99 @@ block named, run with the kit's models at tt).
     1 mV of final 2.3 us (tt, fs_cold) and 3.2 us (ss_cold) after EN, before the boost ended,
     its highest value 0.601, 0.635 and 0.629 V (scratch wake decks, corners issue). Boosted IBN
     reaches 0.62 V with I_IBN 30% high, inside the start-up source's compliance (VDDB - 0.25 V).
+  - startup: "never clamps VG, VC or VBG while awake" was review item DR-10. XMK: a 0.6 V kick
+    drove VBG to 1.0 V and rang (F1). XMBST: a copy on the mirror unit's L (7u/10u) hung 11x the
+    gate and 3x the drain overlap on VG, and its release slowed the wake-up at sf_hot from 7.45 to
+    9.30 us (READY 0.19 us early; core-loop work of 2026-12-26, before the PMOS switch). XMSW: 1.65
+    to 1.67 uA at the five corners (scratch deck of the source alone, VG from a 1.25 uA diode of
+    the earlier 1.5u/3u unit, BOOST at 0.5 V), 3 mV across it, not measured again with the
+    5u/10u reference diode (review RC-9); the NMOS switch in XMBST's drain that it replaced (gate
+    at PRE) worked as a source follower at ss_cold and passed 1.17 uA there (RV-12). XMIP: a
+    slower edge (0.15u/20u, about 1.5 us) spread the boost's end but moved VREF as far and
+    settled later (scratch wake decks at tt, ss_cold, fs_cold: 7.1 to 8.1 us against 4.8 us).
+    XMDY: at the boost's end VBG moved +22 mV in a scratch wake run at tt without it (with a
+    trial buffer) and +6 mV with it (this buffer); not compared on one buffer.
+  - dtm_core: VG one VSG below VDDA at every supply was DR-1, the bias branch DR-2 and the
+    cascodes' equal VSD DR-3. XMDRV: L = 3 and 4 um cured VC's place under the load's floor at
+    27 C but raised the TC at tt from 85 to 109 and 120 ppm/C, so L stayed 2 um (F12). XMBS and
+    XMIBN: their 0.30 to 0.32 uA and 0.30 uA at tt came from the review of the core-loop change
+    (RC-9).
+  - pwr_hdr: header A at 60 um dropped 10.7 mV at fs_cold, 1.08 V (op bench), so 72 um (F13). The
+    clock gate's mid-phase start was "the same recovery case as before" for sync1. CLKG driver:
+    the thick-oxide inverter it replaced (2u/0.6u) took 5 ns to reach VDD/2 at ss_cold, a clock
+    edge slow enough to stop the transient inside the flops (F9); a release of RST_N during the
+    detector's snap stopped the transient (F9). XSG1P, XRSP2: in a brown-out to 0.6 V at fs_cold
+    a thick-oxide PMOS (VT up to 0.7 V) took 1.7 us to lift sgi, RST_N stayed high through a 2 us
+    dip and the sequencer kept READY_I. Supply-good, with the tap ktap 103.5 units above VSS
+    (1.137 R3): ktap sat 60 to 82 mV above VBG at 1.08 V; the comparator tripped at 32 mV
+    (ss_cold) to 63 mV (ff_hot) of ktap - VBG, when the canary's current had fallen 2 to 5% from
+    its value at 1.08 V, and had 13 to 31 mV of input to spare at 1.08 V (sg_dc bench); in the
+    hot collapse ktap sat 13% above a VBG under 0.3 V; 2.5 and 103.5 units put the trip about
+    midway between the regulating supply and 1.08 V at ff_hot, where line regulation left 48 mV
+    between them. XC1, XC2: eight such units on VBG raised VREF's peak at wake-up at ff_hot from
+    0.75 to 0.88 V. XCZS: with the thick-oxide NMOS alone (VGS = VDDA, 0.46 V there) z stayed
+    high through a 2 us dip to 0.6 V at tt. XDI1, XDI2: thick-oxide gates (VT 0.4 to 0.7 V) left
+    SG high for the whole 2 us dip and the sequencer kept counting; on VDDA their current while z
+    crossed dropped VDDA through header A by a few mV, which moved the canary and gave the trip a
+    fold (two states over 2 to 8 mV of VDD, where a DC sweep stopped at fs_cold). Slope term, for
+    issue 2's 100 us ramp: RST_N rose 5 to 12 us after a 100 us ramp and 9 to 19 us after a 1 us
+    ramp (same decks); with XSLB, in the macro, READY came 11 to 18 us after a 100 us ramp and
+    14 to 24 us after a 1 us ramp (CI run of 3ca4d9f, doc/design_review.rst). XSLX, XSLY: at
+    W/L 0.5 the hold lasted 36 us after a 1 us ramp at sf_hot (review SL-2, SL-3); a sink from a
+    reference that fell 2.5 times from fs_cold to sf_hot did the same (F11); the 4 nA 100 us
+    after a power-up at ff_hot was review SL-9. XSLB: with no DC current at sx its operating
+    point fell to ngspice's transient fallback at the cold corners. XSLM: 1.2 times XSLD gave the
+    sink that XSLD's copy and the earlier detector's reference (2.4 to 6 nA) gave together, so
+    S_th held.
+
+## F24. READY kept through a brown-out at fs_cold: the reset chain on VDD was thick-oxide
+- Seen (ramp bench, brown-out to 0.6 and 0.3 V for 2 us with READY set, co-simulated sequencer,
+  2026-12-27): at fs_cold ready_margin -5.63 us (0.6 V) and -5.52 us (0.3 V); the earlier
+  detector gave -5.32 us there in CI; tt, ss_cold, ff_hot and sf_hot held (1.1 to 2.1 us).
+  Reported again by the review of the canary detector (CD-5).
+- Cause (the same run with inner nodes saved): supply-good fell within 1 us of the dip, but the
+  RST_N chain on VDD (thick-oxide, VT up to 0.7 V at -40 C) moved at a few pA: sgi, lifted by a
+  slow thick-oxide PMOS at a VSG of 0.6 V, took 1.7 us to rise, so RST_N stayed at VDD through
+  the dip, the sequencer kept READY_I, and READY crossed VDD/2 as the supply came back (at 17.09
+  us, VREF near 0.2 V) before RST_N fell at 17.3 us.
+- Attempts: (1) the whole chain (RST_N's and READY's gates) thin-oxide: the brown-outs held at
+  fs_cold (1.88 us), but a thin-oxide NMOS off at 1.32 V leaks about 20 nA at ff_hot (scratch
+  deck of single devices: 19.5 nA at W/L 0.3/0.5, 12.8 nA at 0.3/2; a thick-oxide one 0.01 nA):
+  idd_pd_boot at ff_hot 72.4 nA with minimum lengths and 47.9 nA at L 0.5 um, against 9.6 nA;
+  (2) thin-oxide only in the devices that pull toward reset (PMOS and NMOS): 15.2 nA asleep, but
+  the sg_dc bench's sweep going up stopped at the switch point at fs_cold (trouble at eni) and
+  its VSGI sweep could not start.
+- Fix: only the three PMOS that pull toward reset and toward READY low are thin-oxide (XSG1P,
+  XRSP2, XRDP2); asleep each is on with no voltage across it. fs_cold brown-outs: margin 1.88 us
+  (0.6 and 0.3 V), VREF 0.6289 V 20 us after the return; idd_pd_boot at ff_hot 9.79 nA; sg_dc at
+  fs_cold converges (signoff sim runs, 2026-12-27).
+
+## F25. The canary detector never said good at ff_hot once the mirror units were identical
+- Seen (sg_dc bench on the drawn core with the canary, 2026-12-27; and the review of the canary
+  detector, CD-1, on the schematic): at ff_hot supply-good let go at 1.094 V going down and came
+  back only at 1.096 V going up, so at 1.08 V it never said good (release_margin -3.5 mV); the
+  same detector had released at every corner (release margin 2.6 mV at ff_hot, three sigma)
+  when it was designed.
+- Cause: it was designed on the earlier mirror, where the VBG branch was one 5u/10u unit and the
+  canary one 2.5u/10u unit; in the kit's model the narrow unit carries 4.3% more at the same VSG
+  (F21), which lifted the tap about 25 mV. With every side of the mirror made of identical
+  2.5u/10u units (RV-21) the canary carries exactly half, and the tap's margin went.
+- Attempts: the tap at 108 of 133 units (the lost 4.3% back): release margin 23.5 mV at ff_hot
+  but the let-go 26 mV below the regulating supply there (sg_letgo -26 mV).
+- Fix: the tap at 105.5 of 133 units: let-go 1.016 / 1.010 / 1.044 / 1.014 / 1.020 V at tt /
+  ss_cold / ff_hot / sf_hot / fs_cold against a regulating supply of 0.970 / 0.970 / 1.028 /
+  0.972 / 0.976 V; release margin 25.5 / 33.5 / 8.5 / 16.5 / 28.5 mV (sg_dc, nominal). A row,
+  sg_on, now fails any corner at which supply-good does not turn good by 1.08 V.
+- Still open (three tap settings tried: 103.5, 108 and 105.5 units): at ff_hot the two margins
+  share 52 mV of supply and each mV of input moves the let-go about 4.5 mV, so the let-go's
+  spread under mismatch is larger than that window: 30 seeds at ff_hot give a release margin of
+  -0.86 mV three sigma under the mean (17.5 mV), at sf_hot 7.8 mV (CD-2). At the crossings
+  (make crossings, 2026-12-27) the let-go lies 44 mV below to 74 mV above the regulating supply,
+  and at ss_hot (ss, 125 C, 1.08 V, wcs) supply-good is not good from 1.08 to 1.116 V, so READY
+  never rose: the canary's drain sits at 1.46 VBG, and with VBG at 0.631 V there (the process
+  spread, F8) and the slow PMOS the canary has no headroom at 1.08 V. A single tap cannot serve
+  both ends (ss_hot wants it lower, ff_hot_rcslow higher). Next: the canary's drain nearer VBG
+  (about 1.15 R3, as RV-17 proposed) with a comparator whose threshold does not grow with
+  temperature, so that the canary loses headroom just before the VBG branch at every process;
+  and VBG's trim (F8), which takes the process spread out of the canary's headroom.
+
