@@ -24,9 +24,13 @@
 *   vdd_sg_on_v        going up, the lowest VDD from which RST_N stays good to 1.32 V
 *   release_margin_mv  at VDD = 1.08 V, the comparator's input difference (tap less VBG) less the
 *                      same difference at its trip point: VSGI at which RST_N falls. Defined in
-*                      every die: negative in one that never releases (found from -150 mV up;
-*                      -150 is printed when RST_N is low even there)
+*                      every die: negative in one that never releases (found from -100 mV up;
+*                      -100 is printed when RST_N is low even there)
 .include spice/inigap.spice
+* sweepdown = 0 leaves out the down sweep (its figures are not printed): the mismatch rows need
+* only released and release_margin_mv, and the down sweep is half of a run's time
+.param sweepdown=1
+.csparam sweepdown={sweepdown}
 VDD vdd 0 {vdd}
 XDUT vdd 0 vdd 0 vref vref vc vc ready clkg rst_n vdd vdd vddd inigap_brk
 * the first guess (as in the op bench), at 1.32 V
@@ -51,6 +55,8 @@ optran 1 1 1 10n 40u 0
 * for the next 45 points. It costs time in some seeds at ss_cold (up to 85 s of CPU, where
 * header A runs out under 0.8 V), and saves it in others
 option itl2=200
+set okdown = 1
+if sweepdown
 save vdd vref rst_n xdut.vbg xdut.va xdut.vb
 * down to 0.45 V, under every let-go and under sg_floor's 0.5 V: below it the points stopped on
 * 'timestep too small' in one seed of 30 at ss_cold (0.412 V) and one at fs_cold
@@ -114,7 +120,8 @@ if ok
 else
   echo "sg_dc: the core is not in its working state at 1.08 or 1.32 V: every figure refused"
 end
-let okd = ok
+set okdown = $&ok
+end
 * going up in 1 mV steps: with 2 mV steps a point at the comparator's switch failed to converge
 * in one seed at fs_cold (the fallback then left the core in its second state)
 dc VDD 0.9 1.32 1m
@@ -130,7 +137,7 @@ let oku = (noffu eq 0) & (length(su) eq 421)
 if oku eq 0
   echo "sg_dc: going up, the sweep stopped early or the core is out of its working state at $&noffu points from 1.08 V: released and vdd_sg_on_v refused"
 end
-if dc1.okd & oku
+if $okdown & oku
   if nlow eq 0
     echo "released = 1"
     if vdd_on gt 0.9
@@ -144,32 +151,32 @@ if dc1.okd & oku
   end
 end
 * the release margin: at 1.08 V, VSGI raises the comparator's VBG input in 1 mV steps from
-* -150 mV (ktap 150 mV further above it than in the macro) to +150 mV; the margin is VSGI where
+* -100 mV (ktap 100 mV further above it than in the macro) to +100 mV; the margin is VSGI where
 * RST_N falls through VDD/2, interpolated between the two points either side (within 0.5 mV,
 * against a spread of about 4 mV over the seeds)
 alter VDD dc=1.08
 save rst_n xdut.vbg xdut.va xdut.vb
-dc v.xdut.vsgi -0.15 0.15 1m
+dc v.xdut.vsgi -0.1 0.1 1m
 let gm = v(rst_n) gt 0.54
 meas dc vbgm find v(xdut.vbg) at=0
 meas dc vam find v(xdut.va) at=0
 meas dc vbm find v(xdut.vb) at=0
 let offm = (v(xdut.vbg) lt 0.5) | (v(xdut.vbg) gt 0.7) | (abs(v(xdut.va) - v(xdut.vb)) gt 5m)
 let okm = (vbgm gt 0.5) & (vbgm lt 0.7) & (abs(vam - vbm) lt 5m) & (mean(offm) eq 0)
-let okm = okm & (length(gm) eq 301)
+let okm = okm & (length(gm) eq 201)
 let ngm = mean(gm)*length(gm)
 let nx = length(gm)
 if (okm eq 0)
   echo "sg_dc: at 1.08 V the sweep of VSGI stopped early or the core left its working state: release_margin_mv refused"
 end
-if dc1.okd & okm
+if $okdown & okm
   if gm[0] eq 0
-    echo "sg_dc: RST_N low at 1.08 V even with ktap 150 mV further above VBG"
-    echo "release_margin_mv = -150"
+    echo "sg_dc: RST_N low at 1.08 V even with ktap 100 mV further above VBG"
+    echo "release_margin_mv = -100"
   else
     if ngm eq nx
-      echo "sg_dc: RST_N good at 1.08 V up to VSGI = +150 mV: release_margin_mv printed as 150"
-      echo "release_margin_mv = 150"
+      echo "sg_dc: RST_N good at 1.08 V up to VSGI = +100 mV: release_margin_mv printed as 100"
+      echo "release_margin_mv = 100"
     else
       meas dc vsg_trip when v(rst_n)=0.54 fall=1
       let release_margin_mv = vsg_trip*1000

@@ -342,6 +342,207 @@ issue are listed with their state; the repairs made so far are named.
      - signoff's notes in the run
      - 7 of the run's 130 .op/.ac/.dc points still came from the transient fallback: loop_buf boosted at ss_cold (1, 10, 20 pF), op at ss_cold 1.08 V and temp at 1.08 V at tt, ss_cold and sf_hot. The temp points match the op bench's Vref within 10 uV, so they are settled; the op point at ss_cold 1.08 V draws 16.5 uA against 13.4 uA at 1.2 V, so it is not (its headroom figures are close to the 1.2 V ones). Open (CI-B)
 
+Review of the corners landing (RV-16 to RV-23)
+----------------------------------------------
+
+The review of the macro as landed at commit 5ad3f74 (the corners and layout work). RV-19 and
+RV-20 belong to the temperature-coefficient and supply-rejection issue and stay open here; the
+others were repaired in issue 12. Latest results are CI-F's unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 20 7 22 12 16
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - RV-16
+     - CI at 93% of the landing's limit; one more bench and it fails
+     - the landing's run 6695 s of 7200; CI-E 7610 s
+     - blocks
+     - the sequencer runs co-simulated (its RTL through d_cosim and Icarus, kit cells on VDDD at
+       its pins) in every transient in which it counts: wake, ramp and brown-out, rewake and
+       their offset runs; a 20 ns longest step there (no flop on transistors); the wake-up's
+       transistor twin at tt (wake_tr) and the power-down benches keep the netlist on
+       transistors (doc/failures.md, F20, F22); the brown-out rows at every corner and the 1 ms
+       re-wake at the cold corners now run in CI
+     - .ci/run's time line (wall and CPU time); rows wake_twin, ready_time_twin (goals
+       twin_settle_ns, twin_ready_ns: at most 50 ns between the twins)
+     - @CIF_TIME@
+   * - RV-17
+     - supply-good never releases in some dies
+     - 8, 14 and 15 of 30 seeds at tt, ss_cold and fs_cold never released (old detector)
+     - blocks
+     - the canary detector (F19, F25), reviewed before landing (CD rows below)
+     - sg_release_margin (three sigma over 30 seeds at tt, ss_cold, fs_cold), sg_release_mc,
+       sg_on
+     - @CIF_SG@
+   * - RV-18
+     - the start-up kick sets vout_peak hot
+     - ff_hot: VC to 0.434 V (final 0.245 V), VBG 0.998 V, VREF 0.776 V (CI-E)
+     - degrades
+     - open. Tried (F15, attempt 4, branch kick): the kick's gate bounded by a replica of the
+       driver and a boost that fades over 0.5 to 2 us; vout_peak met at every corner (0.579 to
+       0.642 V, also with the canary detector), but the fade's ramp left three nodes with no DC
+       current, and with the canary detector sg_dc's operating points failed in 7 of 25 seeds at
+       fs_cold, so it was not kept; on signoff/pending (vout_peak, four attempts)
+     - vout_peak at every corner, wake_vos
+     - @CIF_PEAK@
+   * - RV-19
+     - psrr at ff_hot is the core's DC line regulation; the driver's level is why
+     - psrr 35.3 dB at ff_hot
+     - blocks
+     - open: the driver's degeneration with the curvature term and a refit (the next core
+       issue); on signoff/pending (psrr, ota_out, ota_out_t)
+     - psrr, ota_out, ota_out_t
+     - @CIF_PSRR@
+   * - RV-20
+     - the tc row's attempts left out the curvature term
+     - tc 126.7 ppm/C at sf_hot, 1.08 V
+     - blocks
+     - open: a curvature term (the next core issue); on signoff/pending (tc)
+     - tc, tc_typ
+     - @CIF_TC@
+   * - RV-21
+     - the mirror's A and B units not common centroid
+     - XMA, XMB single units three pitches apart
+     - degrades
+     - every side of the mirror two 2.5u/10u units (F21), drawn nested common centroid with the
+       canary unit at the row's centre: Dm R G A B K B A G R Dm, dummies at the ends; the canary's
+       cascode beside XCB
+     - dtm_core's drc, lvs, ptat_ratio and its planted fault
+     - @CIF_DTM@
+   * - RV-22
+     - sg_dc's let-go judged against a knee that line regulation can set
+     - ff_hot: VREF moves 4.9 mV over 1.08 to 1.32 V
+     - degrades
+     - the regulating supply is where VREF leaves its own 1.08 V value by more than 1 mV, not a
+       line through 1.08 and 1.32 V
+     - sg_letgo at every corner
+     - @CIF_LETGO@
+   * - RV-23
+     - comments carry history
+     - device comments with dates, runs and review ids; wake_seq.sv opened with a page of timing;
+       benches opened with their outputs
+     - note
+     - a size reason beside each device in a line or two; history to doc/failures.md (F23),
+       timing to the README ("Wake-up timing"); benches open with a title
+     - reading of every netlist and bench
+     - done: err_ota, vref_buf, startup, dtm_core, pwr_hdr, wake_seq.sv and the benches (read
+       through once each; not checked by any tool)
+
+The issue's other items: ``make sim`` on a fresh clone builds the layout and the co-simulated
+sequencer and runs the one wake-up at tt (vos = 0) (@MAKESIM@); ``make crossings`` was run again
+on the co-simulated wake-up (Crossings, below).
+
+Review of the canary supply-good detector (CD-1 to CD-7)
+--------------------------------------------------------
+
+Change (issue 12, RV-17): the level detector of supply-good is a canary of the core's VBG branch.
+dtm_core has one more mirror unit (XMK, 2.5u/10u, at the mirror row's centre) and a half-width
+cascode (XCK) on VG and VCAS: half the VBG branch, sourcing I/2 into port CAN. In pwr_hdr CAN
+drives a string of 133 res_array units to VSS; a thin-oxide NMOS pair compares the tap (105.5
+units up) with VBG through a 2:5 PMOS mirror (a built-in offset of n UT ln 2.5), with its tail
+from an IBP copy and switched by CAN, a leaker that holds "not good" while CAN is low, and a
+wake guard on PARKB; its second stage and inverters run on VDDB. The sequencer counts 4 and 22
+cycles (N_PRE, N_READY), since RST_N now rises only once the core runs. Reviewed before it
+landed by a helper that had no part in it, on the schematic of commit 0056840 (the tap then 103.5
+units, N_READY 20), with the specification, the change and concrete cases at the worst corner
+for each; its runs are scratch copies of the signoff decks (signoff sim --schematic). The fixes
+came after the review; their latest results are CI-F's unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 20 7 22 12 16
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - CD-1
+     - never says good at ff, 125 C, 1.08 V
+     - sg_dc at ff_hot: let-go 1.094 V going down, good again only at 1.096 V going up; a wake-up
+       at ff_hot and 1.08 V settled VREF at 0.5521 V and READY never rose. The rows missed it:
+       sg_letgo passed with 66 mV and the release rows run at tt, ss_cold and fs_cold only
+     - blocks
+     - the tap moved from 103.5 to 105.5 of 133 units (doc/failures.md, F25: the canary had been
+       sized on the earlier mirror, whose narrow unit carried 4.3% more); a new row sg_on
+       (supply-good good at or below 1.08 V going up, every corner)
+     - sg_on, sg_letgo, sg_release_mc
+     - @CD1@
+   * - CD-2
+     - sf_hot and ff_hot under mismatch; a soft let-go
+     - sf_hot, 30 seeds: release margin mean less three sigma -3.56 mV; each mV of input moves
+       the let-go about 4.5 mV of VDD, against 52 mV between the regulating supply and 1.08 V at
+       ff_hot; at ss_cold, 1.08 V the canary's cascode has 32 mV of VSD against 220 mV in XCG
+     - degrades
+     - the tap (CD-1) lifts the hot corners' margins: 30 seeds at sf_hot 7.8 mV and at ff_hot
+       -0.86 mV (mean 17.5 mV) three sigma under the mean (@MCHOT@). Open: a sharper knee (the
+       canary's drain nearer VBG, about 1.15 R3 as RV-17 proposed, or the branch's own cascode
+       VSD sensed) and a threshold that does not grow with temperature; on signoff/pending
+       (sg_release_hot)
+     - sg_release_margin (tt, ss_cold, fs_cold); ff_hot and sf_hot by the run named
+     - @CD2@
+   * - CD-3
+     - three sigma over 30 seeds is weak evidence
+     - sigma known to about 13% with 30 samples; a 99.865% bound at 95% confidence needs about
+       3.9 sigma; the VSGI sweep's 1 mV steps
+     - note
+     - none: the row's statistic is the issue's; the margins at the three corners are given
+       with their sigma so that a 4.5 sigma reading can be made from them
+     - sg_release_margin
+     - @CD3@
+   * - CD-4
+     - loop and overshoot fine; READY's margin smaller
+     - pm_core 1.5 to 2.5 deg lower; ready_margin sf_hot 1.71 to 0.90 us, ss_cold 1.92 to 1.23
+       us; RST_N rises 3.19 us after EN at sf_hot with VBG still 17 mV low
+     - degrades
+     - N_READY 22 (was 20): READY 0.5 us later at every corner
+     - ready_order, ready_time, ramp_order, brownout_order, wake_vos
+     - @CD4@
+   * - CD-5
+     - READY kept through a brown-out at fs_cold (not caused by the change)
+     - fs_cold, dips to 0.6 and 0.3 V: ready_margin -5.62 and -5.52 us; RST_N stayed at VDD
+       through the dip
+     - blocks
+     - the three PMOS that pull the RST_N chain toward reset and READY low are thin-oxide
+       (doc/failures.md, F24); the brown-out rows run at every corner
+     - brownout_order, brownout_vref at every corner; idd_pd_boot (the thin-oxide devices'
+       leakage asleep)
+     - @CD5@
+   * - CD-6
+     - start-up states clean
+     - wake-ups at five corners; DC sweeps up from 0.3 V at ss_cold, fs_cold and ff_hot reach the
+       working state; no point above 0.6 V with the core off and supply-good good
+     - note
+     - none needed
+     - sg_deep (false_good), wake, ramp rows
+     - @CD6@
+   * - CD-7
+     - other points
+     - sleep 9.57 nA at ff_hot (9.65 before); thin-oxide gates at up to 1.31 V are 0.15 um^2 and
+       powered only awake; the string nearly doubles the resistor area (res_array has 139
+       units); about 0.75 uA more awake
+     - note
+     - none: the string stays until the sharper knee of CD-2 (a full-width canary into 67 units,
+       or the branch's VSD sensed, would need no string)
+     - idd_pd, idd_pd_boot, idd_active
+     - @CD7@
+
+The bench's figure was fed a known bad case before its pass was trusted: the detector as
+designed for the earlier mirror, on the drawn core with identical units (sg_dc at ff_hot,
+released 0, release_margin -3.5 mV, sg_on with no value), which is CD-1 itself.
+Not run by the review: the supply bench, psrr, temp, op, rewake, the 100 us ramps, wake_vos,
+ramp_vos, sg_dc under mismatch at tt, ss_cold and fs_cold, brown-outs at ff_hot and sf_hot and
+any run on the extracted layout; CI-F runs all of them.
+
 Review of a proposed change: level-shift resistors and a VREF-against-VDDA detector (AR-1 to AR-13)
 ---------------------------------------------------------------------------------------------------
 
@@ -712,13 +913,16 @@ commit.
 Crossings (corners issue, "Crossings")
 --------------------------------------
 
-``make crossings`` (signoff/crossings.toml: each corner's own temperature and supply) on commit
-928b953 (the merge of 40150bc) with the drawn blocks extracted, outside CI, 2026-12-26: the DC and small-signal benches
-and each drawn block's own bench. ss_cold_hi = ss, -40 C, 1.32 V, rppd/cap wcs; ff_hot_lo = ff,
-125 C, 1.08 V, bcs; ss_cold_rcfast = ss, -40 C, 1.08 V, bcs; ff_hot_rcslow = ff, 125 C, 1.32 V,
-wcs; ss_hot = ss, 125 C, 1.08 V, wcs; ff_cold = ff, -40 C, 1.32 V, bcs; sf_hot_hi = sf, 125 C,
-1.32 V, bcs; fs_cold_lo = fs, -40 C, 1.08 V, wcs. vref here is at the crossing's own
-temperature (the vref row's 27 C does not apply).
+``make crossings`` (signoff/crossings.toml: each corner's own temperature and supply) on the
+design of commit 91f3434 but for its start-up, which was then spice/startup.spice as at commit
+094970d (doc/failures.md, F15's attempt 4, which did not land: the landed start-up is the
+earlier one, and the crossings were not run again on it) with the drawn blocks extracted,
+outside CI, 2026-12-27: the DC and small-signal benches and each drawn
+block's own bench. ss_cold_hi = ss, -40 C, 1.32 V, rppd/cap wcs; ff_hot_lo = ff, 125 C, 1.08 V,
+bcs; ss_cold_rcfast = ss, -40 C, 1.08 V, bcs; ff_hot_rcslow = ff, 125 C, 1.32 V, wcs; ss_hot =
+ss, 125 C, 1.08 V, wcs; ff_cold = ff, -40 C, 1.32 V, bcs; sf_hot_hi = sf, 125 C, 1.32 V, bcs;
+fs_cold_lo = fs, -40 C, 1.08 V, wcs. vref here is at the crossing's own temperature (the vref
+row's 27 C does not apply). pm_core and pm_buf are the least over 1 to 20 pF.
 
 .. list-table::
    :header-rows: 1
@@ -732,81 +936,79 @@ temperature (the vref row's 27 C does not apply).
      - pm_buf (deg)
      - misses
    * - tt
-     - 0.6004
-     - 0.056
-     - 47.95
-     - 75.8
+     - 0.6003
+     - 0.059
+     - 47.62
+     - 74.4
      - 58.5
      -
    * - ss_cold_hi
-     - 0.6352
-     - 0.180
-     - 48.66
-     - 71.4
+     - 0.6351
+     - 0.183
+     - 48.32
+     - 70.8
      - 60.6
      - vref (F8)
    * - ff_hot_lo
-     - 0.5535
-     - -0.077
-     - 34.24
-     - 78.4
-     - 57.8
+     - 0.5523
+     - -0.075
+     - 34.72
+     - 76.8
+     - 57.9
      - vref, ota_out, psrr (F8, F12)
    * - ss_cold_rcfast
-     - 0.6538
-     - 0.191
+     - 0.6537
+     - 0.194
      - 43.66
-     - 67.9
-     - 58.5
+     - 66.1
+     - 58.7
      - vref (F8)
    * - ff_hot_rcslow
-     - 0.5277
-     - -0.082
-     - 34.40
-     - 85.9
+     - 0.5262
+     - -0.081
+     - 34.68
+     - 84.8
      - 58.8
      - vref, ota_out, psrr (F8, F12)
    * - ss_hot
-     - 0.6313
-     - 0.006
-     - 33.77
-     - 82.5
+     - 0.6312
+     - 0.009
+     - 34.27
+     - 80.6
      - 58.3
      - vref, psrr (F8, F12)
    * - ff_cold
-     - 0.5484
-     - 0.067
-     - 51.52
-     - 64.6
-     - 58.6
+     - 0.5483
+     - 0.070
+     - 51.07
+     - 63.8
+     - 58.7
      - vref (F8)
    * - sf_hot_hi
-     - 0.5822
-     - -0.035
-     - 44.22
-     - 75.4
-     - 56.6
+     - 0.5818
+     - -0.032
+     - 44.27
+     - 74.4
+     - 56.7
      - ota_out (F12)
    * - fs_cold_lo
-     - 0.6092
-     - 0.108
-     - 47.09
-     - 73.1
+     - 0.6091
+     - 0.111
+     - 46.78
+     - 72.3
      - 60.2
      -
 
-Met at all nine: vbg_stack (least 0.167 V, ss_cold_rcfast), ota_tail (0.074 V, ss_cold_rcfast),
-buf_tail (0.270 V), hdr_a_drop (at most 9.01 mV), pm_core (at least 64.6 deg, ff_cold, 20 pF),
-pm_buf (56.6 deg, sf_hot_hi, 20 pF), and the drawn blocks' own rows (ptat_ratio 1.000 to 1.0016,
-ota_gain 43.3 to 46.5 dB, r2a_r1 within 5e-5%). No block stopped working at a crossing; the
-misses are the open rows' own (vref, ota_out, psrr), and psrr slow and hot (ss_hot, 33.8 dB) is
-a case the five corners do not show: it is listed on signoff/pending under crossings with the
-others.
+Met at all nine: vbg_stack (least 0.167 V, ss_cold_rcfast), ota_tail (0.075 V, ss_cold_rcfast),
+buf_tail (0.271 V, ss_cold_hi), hdr_a_drop (at most 9.45 mV, ss_cold_rcfast), pm_core (at least
+63.8 deg, ff_cold, 20 pF), pm_buf (56.7 deg, sf_hot_hi, 20 pF), and the drawn blocks' own rows
+(ptat_ratio 1.000 to 1.0016, ota_gain 43.3 to 46.5 dB, r2a_r1 within 5e-5%). The misses are
+the open rows' own (vref, ota_out, psrr); psrr slow and hot (ss_hot, 34.3 dB) is a case the
+five corners do not show.
 
 The wake bench at the same nine crossings (``signoff sim signoff/crossings.toml wake``, the
-target's second half, on commit 6b4880f with the drawn blocks extracted, outside CI,
-2026-12-26): t_settle (EN to VREF within 1 mV of final), t_ready, READY's margin after the
-settled output, and the wake-up's peak.
+target's second half, same design and day), co-simulated sequencer: t_settle (EN to VREF within
+1 mV of final), t_ready, READY's margin after the settled output, and the wake-up's peak.
 
 .. list-table::
    :header-rows: 1
@@ -819,64 +1021,74 @@ settled output, and the wake-up's peak.
      - vout_peak (V)
      - misses
    * - tt
-     - 5.35
-     - 7.85
-     - 2.50
-     - 0.626
+     - 6.49
+     - 8.10
+     - 1.61
+     - 0.613
      -
    * - ss_cold_hi
-     - 6.17
-     - 7.85
-     - 1.69
-     - 0.726
-     - vout_peak (F15)
+     - 6.94
+     - 8.10
+     - 1.16
+     - 0.642
+     -
    * - ff_hot_lo
-     - 5.15
-     - 7.85
-     - 2.70
-     - 0.677
-     - vout_peak (F15)
+     - 6.31
+     - 8.60
+     - 2.30
+     - 0.588
+     -
    * - ss_cold_rcfast
-     - 4.90
-     - 8.35
-     - 3.45
-     - 0.695
-     - vout_peak (F15)
+     - 6.07
+     - 8.60
+     - 2.53
+     - 0.662
+     - vout_peak
    * - ff_hot_rcslow
-     - 5.71
-     - 7.85
-     - 2.14
-     - 0.577
+     - 6.83
+     - 8.60
+     - 1.77
+     - 0.573
      -
    * - ss_hot
-     - 6.45
-     - 8.11
-     - 1.66
-     - 0.690
-     - vout_peak (F15)
+     - 
+     - never
+     -
+     -
+     - READY never rose: supply-good never said good (below)
    * - ff_cold
-     - stopped
+     - 4.57
+     - 7.35
+     - 2.78
+     - 0.568
      -
-     -
-     -
-     - the run stopped on 'timestep too small' at 4.35 us (F9's stop; no figure)
    * - sf_hot_hi
-     - 4.79
-     - 7.60
-     - 2.81
-     - 0.754
-     - vout_peak (F15)
+     - 5.26
+     - 7.85
+     - 2.59
+     - 0.653
+     - vout_peak
    * - fs_cold_lo
-     - 5.20
-     - 8.35
-     - 3.16
-     - 0.644
+     - 7.12
+     - 8.60
+     - 1.49
+     - 0.618
      -
 
-wake, ready_order and ready_time hold at the eight crossings that ran (t_settle at most 6.45 us,
-READY at least 1.66 us after the settled output, at most 8.35 us after EN); vout_peak misses at
-five (up to 0.754 V, sf_hot_hi), as at the corners (F15); the run at ff_cold gave no figure. Both
-are on signoff/pending under crossings.
+The run at ff_cold, which stopped on 'timestep too small' on the transistor sequencer before,
+ran through on the co-simulated sequencer. vout_peak missed at two crossings with that start-up
+(0.662 V at ss_cold_rcfast, 0.653 V at sf_hot_hi; five with the landed start-up's kick in the
+earlier run, up to 0.754 V). At ss_hot READY never rose. The sg_dc
+bench at the nine crossings (a scratch copy of signoff/crossings.toml with the sg_dc bench and
+the sg_letgo and sg_on rows added, same design and day) shows why: at ss_hot supply-good lets go
+at 1.116 V going down and turns good again only from 1.117 V going up, so from 1.08 to 1.116 V
+it never says good (release margin -15.5 mV; the core regulates down to 1.042 V); at sf_hot_hi the release margin is 0.5 mV
+(good from 1.080 V); at ff_hot_rcslow it lets go 44 mV below the regulating supply (0.982
+against 1.026 V); the other crossings release (margins 8.5 to 45.5 mV) and let go 16 to 60 mV
+above the regulating supply; the run at fs_cold_lo stopped on 'timestep too small' (its
+operating point). The canary's drain sits at 1.46 VBG, so at ss_hot, with VBG at 0.631 V (the
+process spread, F8) and the slow PMOS, it has no headroom left at 1.08 V (doc/failures.md,
+F25). Listed on signoff/pending under crossings.
 
 Layout of dtm_core, err_ota and res_array
 -----------------------------------------
@@ -887,7 +1099,7 @@ writes build/gds/BLOCK.gds and scripts/gds_post.py adds EXTBlock over rppd as th
 PCell draws it (checked against a KLayout PCell of the same rppd: XOR area 0). Each block has
 its own configuration (signoff/BLOCK.toml, kind analog, the macro's five corners) with drc, lvs,
 pex and one row on the block alone; the macro's configuration simulates their extraction. Figures
-from the blocks' own signoff runs on the final commit (the CI run, CI-D):
+from the blocks' own signoff runs in CI-D, and for dtm_core in CI-F:
 
 .. list-table::
    :header-rows: 1
@@ -900,12 +1112,13 @@ from the blocks' own signoff runs on the final commit (the CI run, CI-D):
      - area
    * - dtm_core
      - nine DTMOSTs 3x3 common centroid, Q1 in the middle, each in its own n-well with its own
-       tie; mirror row (dummy, MA, MREF, MG, MB, dummy), cascode row under it; NMOS row over a
-       substrate-tie stripe
+       tie; mirror row of 2.5u/10u units nested common centroid with the supply-good canary at
+       its centre (dummy, R G A B K B A G R, dummy; RV-21, issue 12), cascode row under it with
+       the canary's half-width cascode beside XCB; NMOS row over a substrate-tie stripe
      - ptat_ratio: the PTAT step against a reference pair of the same kit devices, 1.000 to
-       1.0015 at the five corners
+       1.0016 at the five corners (@PTAT@)
      - one Q2 unit's source on VA: caught by lvs
-     - 3593 um^2
+     - 5758 um^2 (3593 before issue 12: single mirror units; 30 devices and 11 ports now)
    * - err_ota
      - ABBA input pair in one n-well, ABBA load mirror (each device in two halves) with dummies,
        whole cascodes between dummies, six-finger tail, 8 pF Cc over the rows, RZ bars east

@@ -108,18 +108,16 @@ XCKIN CLKG ckb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * only once the detector has finished switching (doc/failures.md, F9), and a supply-good glitch
 * shorter than that is ignored.
 * EN still clears RST_N at once (eni goes straight to the gate). 300 kOhm x 0.33 pF.
-* The PMOS that move the chain toward reset (XSG1P, XRSP2) are thin-oxide (VT 0.3 to 0.45 V, not
-* up to 0.7 V), so the chain turns to reset in a brown-out to 0.6 V (doc/failures.md, F24).
-* Asleep both are on with no voltage across them; thin-oxide NMOS here would leak about 20 nA
-* each, off at 1.32 V and 125 C
+* Thick-oxide throughout: in a brown-out to 0.6 V at fs_cold the slow PMOS (VT up to 0.7 V) do
+* not turn the chain to reset within a 2 us dip (open: doc/failures.md, F24)
 XSGR SG sgr VSS rppd w=0.5u l=577u b=0
 XSGC sgr VSS cap_cmim w=15u l=15u
-XSG1P sgi sgr VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XSG1P sgi sgr VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
 XSG1N sgi sgr VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
 XSG2P sgd sgi VDD VDD sg13_hv_pmos w=0.6u l=0.6u ng=1 m=1
 XSG2N sgd sgi VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
 XRSP1 rsb eni VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
-XRSP2 rsb sgd VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XRSP2 rsb sgd VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
 XRSN1 rsb eni rsx VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 XRSN2 rsx sgd VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 * output stage sized for a sub-ns edge into the ten flops' RESET_B (a slow release edge left the
@@ -138,10 +136,9 @@ XPRN2 PRE PRE_DONE VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
 
 *---- READY = EN and READY_I ---------------------------------------------------
 * eni's NMOS in series with READY_I's: asleep the NAND output is held at VDD by
-* eni's PMOS whatever READY_I does. XRDP2 is thin-oxide, as XRSP2 above, so READY falls with
-* READY_I in a brown-out to 0.6 V
+* eni's PMOS whatever READY_I does
 XRDP1 rdb eni VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
-XRDP2 rdb READY_I VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XRDP2 rdb READY_I VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 m=1
 XRDN1 rdb eni rdx VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 XRDN2 rdx READY_I VSS VSS sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
 XRDIP READY rdb VDD VDD sg13_hv_pmos w=0.6u l=0.6u ng=1 m=1

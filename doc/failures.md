@@ -526,27 +526,31 @@ block named, run with the kit's models at tt).
     sink that XSLD's copy and the earlier detector's reference (2.4 to 6 nA) gave together, so
     S_th held.
 
-## F24. READY kept through a brown-out at fs_cold: the reset chain on VDD was thick-oxide
+## F24. READY kept through a brown-out at fs_cold: the reset chain on VDD is thick-oxide (open)
 - Seen (ramp bench, brown-out to 0.6 and 0.3 V for 2 us with READY set, co-simulated sequencer,
   2026-12-27): at fs_cold ready_margin -5.63 us (0.6 V) and -5.52 us (0.3 V); the earlier
-  detector gave -5.32 us there in CI; tt, ss_cold, ff_hot and sf_hot held (1.1 to 2.1 us).
+  detector gave -5.32 us there in CI; tt, ss_cold, ff_hot and sf_hot held (1.1 to 2.6 us).
   Reported again by the review of the canary detector (CD-5).
 - Cause (the same run with inner nodes saved): supply-good fell within 1 us of the dip, but the
   RST_N chain on VDD (thick-oxide, VT up to 0.7 V at -40 C) moved at a few pA: sgi, lifted by a
   slow thick-oxide PMOS at a VSG of 0.6 V, took 1.7 us to rise, so RST_N stayed at VDD through
   the dip, the sequencer kept READY_I, and READY crossed VDD/2 as the supply came back (at 17.09
   us, VREF near 0.2 V) before RST_N fell at 17.3 us.
-- Attempts: (1) the whole chain (RST_N's and READY's gates) thin-oxide: the brown-outs held at
-  fs_cold (1.88 us), but a thin-oxide NMOS off at 1.32 V leaks about 20 nA at ff_hot (scratch
-  deck of single devices: 19.5 nA at W/L 0.3/0.5, 12.8 nA at 0.3/2; a thick-oxide one 0.01 nA):
-  idd_pd_boot at ff_hot 72.4 nA with minimum lengths and 47.9 nA at L 0.5 um, against 9.6 nA;
-  (2) thin-oxide only in the devices that pull toward reset (PMOS and NMOS): 15.2 nA asleep, but
-  the sg_dc bench's sweep going up stopped at the switch point at fs_cold (trouble at eni) and
-  its VSGI sweep could not start.
-- Fix: only the three PMOS that pull toward reset and toward READY low are thin-oxide (XSG1P,
-  XRSP2, XRDP2); asleep each is on with no voltage across it. fs_cold brown-outs: margin 1.88 us
-  (0.6 and 0.3 V), VREF 0.6289 V 20 us after the return; idd_pd_boot at ff_hot 9.79 nA; sg_dc at
-  fs_cold converges (signoff sim runs, 2026-12-27).
+- Attempts (signoff sim runs and scratch decks, 2026-12-27): (1) the whole chain (RST_N's and
+  READY's gates) thin-oxide: the brown-outs held at fs_cold (1.88 us), but a thin-oxide NMOS off
+  at 1.32 V leaks about 20 nA at ff_hot (single devices: 19.5 nA at W/L 0.3/0.5, 12.8 nA at
+  0.3/2; a thick-oxide one 0.01 nA): idd_pd_boot at ff_hot 72.4 nA with minimum lengths and
+  47.9 nA at L 0.5 um, against 9.6 nA. (2) Only the three PMOS that pull toward reset and READY
+  low thin-oxide (XSG1P, XRSP2, XRDP2): the brown-outs held at fs_cold (1.88 us at 0.6 and 0.3
+  V) with the start-up of F15's attempt 4, and idd_pd_boot was 9.79 nA at ff_hot; with the
+  landed start-up, in CI-F (doc/design_review.rst), the dip to 0.3 V and the 100 us ramp at
+  fs_cold stopped on 'timestep too small' (20.6 us and 103 us), a run that can't finish. (3)
+  Those three thick-oxide at ten and forty times the width (with F15's attempt-4 start-up): the
+  dip to 0.3 V held (2.38 us), the dip to 0.6 V did not (-5.63 us).
+- Kept: the thick-oxide chain, as before. Next: a reset that does not rest on the chain's
+  switching at 0.6 V, for example supply-good's own thin-oxide output on VDDB pulling RST_N's
+  gate low through a thin-oxide NMOS that is off (no voltage across it) asleep, and a look at
+  why the thin-oxide pull-ups stop the transient at fs_cold (F9's class).
 
 ## F25. The canary detector never said good at ff_hot once the mirror units were identical
 - Seen (sg_dc bench on the drawn core with the canary, 2026-12-27; and the review of the canary
@@ -563,7 +567,10 @@ block named, run with the kit's models at tt).
 - Fix: the tap at 105.5 of 133 units: let-go 1.016 / 1.010 / 1.044 / 1.014 / 1.020 V at tt /
   ss_cold / ff_hot / sf_hot / fs_cold against a regulating supply of 0.970 / 0.970 / 1.028 /
   0.972 / 0.976 V; release margin 25.5 / 33.5 / 8.5 / 16.5 / 28.5 mV (sg_dc, nominal). A row,
-  sg_on, now fails any corner at which supply-good does not turn good by 1.08 V.
+  sg_on, now fails any corner at which supply-good does not turn good by 1.08 V. The mismatch
+  rows run sg_dc without its down sweep (sweepdown = 0): in CI-F one seed of 30 at fs_cold
+  stopped there at 0.752 V, below every let-go; without it the 30 seeds at fs_cold release, three
+  sigma 12.2 mV under the mean (signoff sim, 2026-12-27).
 - Still open (three tap settings tried: 103.5, 108 and 105.5 units): at ff_hot the two margins
   share 52 mV of supply and each mV of input moves the let-go about 4.5 mV, so the let-go's
   spread under mismatch is larger than that window: 30 seeds at ff_hot give a release margin of
