@@ -7,6 +7,24 @@ planted fault that covers it, and its latest result with the run that made it.
 
 Runs named below:
 
+- **CI-G**: ``.ci/run`` on a clean clone of commit a0bd23c (issue 12: the canary detector, the
+  co-simulated sequencer, the earlier start-up, the thick-oxide reset chain), 2026-12-27, 8
+  cores, empty HOME: dtm_core, err_ota and res_array SIGNOFF PASS;
+  the macro SIGNOFF OPEN (35 of 49 spec items met, every miss on the pending list), its three
+  planted faults caught; exit 0; wall time 1642 s (27 min), CPU time of every process it ran
+  11801 s (196 CPU-min). Against CI-F it printed the same figures to three significant digits
+  for the rows quoted from CI-F below, but for idd_pd and idd_pd_boot (9.58 nA at ff_hot, against
+  9.84 and 9.81 nA with CI-F's thin-oxide pull-ups), brownout_order at fs_cold (-5.61 us after
+  the 0.6 V dip and -5.50 us after 0.3 V, against 3.41 us and a stopped run) and the sg_dc
+  mismatch rows, which CI-F could not finish.
+- **CI-F**: ``.ci/run`` on a clean clone of commit 91f3434, 2026-12-27, 8 cores, empty HOME:
+  dtm_core, err_ota and res_array SIGNOFF PASS; the macro SIGNOFF FAIL, exit 2: three runs
+  stopped before their end (the brown-out to 0.3 V and the 100 us ramp at fs_cold on 'timestep
+  too small' with the thin-oxide pull-ups of doc/failures.md F24, and one sg_dc seed at fs_cold
+  in its down sweep, F25), every other miss on the pending list, the three planted faults
+  caught; wall time 2267 s (37 min), CPU time of every process it ran 14878 s (247 CPU-min). The
+  commit after it (a0bd23c) changed the reset chain back to thick-oxide and the sg_dc mismatch
+  runs; where CI-G printed another figure for a row quoted from CI-F below, CI-G's entry says so.
 - **CI-E**: ``.ci/run`` on a clean clone of commit d958d93, 2026-12-26, 8 cores, empty HOME:
   dtm_core, err_ota (now with its planted fault) and res_array SIGNOFF PASS; the macro SIGNOFF
   OPEN, its three planted faults caught; exit 0; wall time 7610 s (126.8 min: the macro's rows
@@ -346,8 +364,8 @@ Review of the corners landing (RV-16 to RV-23)
 ----------------------------------------------
 
 The review of the macro as landed at commit 5ad3f74 (the corners and layout work). RV-19 and
-RV-20 belong to the temperature-coefficient and supply-rejection issue and stay open here; the
-others were repaired in issue 12. Latest results are CI-F's unless another run is named.
+RV-20 belong to the temperature-coefficient and supply-rejection issue and stay open here; RV-18
+stays open after a fourth attempt; the others were repaired in issue 12. Latest results are CI-F's unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +390,7 @@ others were repaired in issue 12. Latest results are CI-F's unless another run i
        re-wake at the cold corners now run in CI
      - .ci/run's time line (wall and CPU time); rows wake_twin, ready_time_twin (goals
        twin_settle_ns, twin_ready_ns: at most 50 ns between the twins)
-     - @CIF_TIME@
+     - CI-F: 2267 s (37 min) and 247 CPU-min on 8 cores, exit 2 (three runs that stopped: F24, F25); CI-G: 1642 s (27 min) and 196 CPU-min, exit 0: within the 30 minutes and 200 CPU-minutes. The twins: wake_twin 5.4806 us against the co-simulated 5.4478 us (32.8 ns), ready_time_twin 7.60323 against 7.60328 us (goals twin_settle_ns and twin_ready_ns met, CI-F)
    * - RV-17
      - supply-good never releases in some dies
      - 8, 14 and 15 of 30 seeds at tt, ss_cold and fs_cold never released (old detector)
@@ -380,7 +398,7 @@ others were repaired in issue 12. Latest results are CI-F's unless another run i
      - the canary detector (F19, F25), reviewed before landing (CD rows below)
      - sg_release_margin (three sigma over 30 seeds at tt, ss_cold, fs_cold), sg_release_mc,
        sg_on
-     - @CIF_SG@
+     - sg_release_mc: every one of the 90 seeds released; sg_release_margin 12.4 mV (tt), 17.3 mV (ss_cold) and 12.2 mV (fs_cold) three sigma under the mean (means 37.7, 50.0 and 43.9 mV) (CI-G)
    * - RV-18
      - the start-up kick sets vout_peak hot
      - ff_hot: VC to 0.434 V (final 0.245 V), VBG 0.998 V, VREF 0.776 V (CI-E)
@@ -391,7 +409,7 @@ others were repaired in issue 12. Latest results are CI-F's unless another run i
        current, and with the canary detector sg_dc's operating points failed in 7 of 25 seeds at
        fs_cold, so it was not kept; on signoff/pending (vout_peak, four attempts)
      - vout_peak at every corner, wake_vos
-     - @CIF_PEAK@
+     - vout_peak 0.855 V (ff_hot), 0.822 V (fs_cold), 0.662 V (ss_cold), 0.614 V (tt), 0.608 V (sf_hot) (CI-F): open, on signoff/pending with four attempts
    * - RV-19
      - psrr at ff_hot is the core's DC line regulation; the driver's level is why
      - psrr 35.3 dB at ff_hot
@@ -399,14 +417,14 @@ others were repaired in issue 12. Latest results are CI-F's unless another run i
      - open: the driver's degeneration with the curvature term and a refit (the next core
        issue); on signoff/pending (psrr, ota_out, ota_out_t)
      - psrr, ota_out, ota_out_t
-     - @CIF_PSRR@
+     - psrr 35.8 dB at ff_hot (CI-F): open
    * - RV-20
      - the tc row's attempts left out the curvature term
      - tc 126.7 ppm/C at sf_hot, 1.08 V
      - blocks
      - open: a curvature term (the next core issue); on signoff/pending (tc)
      - tc, tc_typ
-     - @CIF_TC@
+     - tc 126.7 ppm/C at sf_hot, 1.08 V (CI-F): open
    * - RV-21
      - the mirror's A and B units not common centroid
      - XMA, XMB single units three pitches apart
@@ -415,7 +433,7 @@ others were repaired in issue 12. Latest results are CI-F's unless another run i
        canary unit at the row's centre: Dm R G A B K B A G R Dm, dummies at the ends; the canary's
        cascode beside XCB
      - dtm_core's drc, lvs, ptat_ratio and its planted fault
-     - @CIF_DTM@
+     - dtm_core SIGNOFF PASS (CI-F): drc clean, lvs 30 devices and 11 ports, ptat_ratio 1.000 to 1.0016, q2_source_on_va caught by lvs; the macro's mismatch row 1.24% (limit 1.5%)
    * - RV-22
      - sg_dc's let-go judged against a knee that line regulation can set
      - ff_hot: VREF moves 4.9 mV over 1.08 to 1.32 V
@@ -423,7 +441,7 @@ others were repaired in issue 12. Latest results are CI-F's unless another run i
      - the regulating supply is where VREF leaves its own 1.08 V value by more than 1 mV, not a
        line through 1.08 and 1.32 V
      - sg_letgo at every corner
-     - @CIF_LETGO@
+     - sg_letgo 16 mV (ff_hot) to 46 mV (tt) at the five corners, sg_on 1.011 to 1.046 V (CI-F); at the crossings ff_hot_rcslow -44 mV (signoff/pending, crossings)
    * - RV-23
      - comments carry history
      - device comments with dates, runs and review ids; wake_seq.sv opened with a page of timing;
@@ -431,12 +449,13 @@ others were repaired in issue 12. Latest results are CI-F's unless another run i
      - note
      - a size reason beside each device in a line or two; history to doc/failures.md (F23),
        timing to the README ("Wake-up timing"); benches open with a title
-     - reading of every netlist and bench
-     - done: err_ota, vref_buf, startup, dtm_core, pwr_hdr, wake_seq.sv and the benches (read
-       through once each; not checked by any tool)
+     - no tool checks it
+     - done: the device comments of err_ota, vref_buf, startup, dtm_core and pwr_hdr rewritten
+       (their netlists' device lines unchanged), wake_seq.sv's opening and every bench's first
+       line; the other netlists' comments were not gone through again
 
 The issue's other items: ``make sim`` on a fresh clone builds the layout and the co-simulated
-sequencer and runs the one wake-up at tt (vos = 0) (@MAKESIM@); ``make crossings`` was run again
+sequencer and runs the one wake-up at tt (vos = 0) (a fresh clone of a0bd23c, 2026-12-27, with HOME empty: 74 s, t_settle 5.448 us, t_ready 7.603 us, ready margin 2.155 us, vout_peak 0.614 V); ``make crossings`` was run again
 on the co-simulated wake-up (Crossings, below).
 
 Review of the canary supply-good detector (CD-1 to CD-7)
@@ -476,7 +495,7 @@ came after the review; their latest results are CI-F's unless a run is named.
        sized on the earlier mirror, whose narrow unit carried 4.3% more); a new row sg_on
        (supply-good good at or below 1.08 V going up, every corner)
      - sg_on, sg_letgo, sg_release_mc
-     - @CD1@
+     - sg_on 1.011 (ss_cold) to 1.046 V (ff_hot) at the five corners (CI-F); at ff_hot the release margin is 8.5 mV (sg_dc, signoff sim 2026-12-27); at the ss_hot crossing supply-good is still not good at 1.08 V (Crossings, below; open)
    * - CD-2
      - sf_hot and ff_hot under mismatch; a soft let-go
      - sf_hot, 30 seeds: release margin mean less three sigma -3.56 mV; each mV of input moves
@@ -484,12 +503,12 @@ came after the review; their latest results are CI-F's unless a run is named.
        ff_hot; at ss_cold, 1.08 V the canary's cascode has 32 mV of VSD against 220 mV in XCG
      - degrades
      - the tap (CD-1) lifts the hot corners' margins: 30 seeds at sf_hot 7.8 mV and at ff_hot
-       -0.86 mV (mean 17.5 mV) three sigma under the mean (@MCHOT@). Open: a sharper knee (the
+       -0.86 mV (mean 17.5 mV) three sigma under the mean (signoff sim 2026-12-27, with F15's attempt-4 start-up). Open: a sharper knee (the
        canary's drain nearer VBG, about 1.15 R3 as RV-17 proposed, or the branch's own cascode
        VSD sensed) and a threshold that does not grow with temperature; on signoff/pending
        (sg_release_hot)
      - sg_release_margin (tt, ss_cold, fs_cold); ff_hot and sf_hot by the run named
-     - @CD2@
+     - open: signoff/pending, sg_release_hot and crossings
    * - CD-3
      - three sigma over 30 seeds is weak evidence
      - sigma known to about 13% with 30 samples; a 99.865% bound at 95% confidence needs about
@@ -498,7 +517,7 @@ came after the review; their latest results are CI-F's unless a run is named.
      - none: the row's statistic is the issue's; the margins at the three corners are given
        with their sigma so that a 4.5 sigma reading can be made from them
      - sg_release_margin
-     - @CD3@
+     - sg_release_mc: every one of the 90 seeds released; sg_release_margin 12.4 mV (tt), 17.3 mV (ss_cold) and 12.2 mV (fs_cold) three sigma under the mean (means 37.7, 50.0 and 43.9 mV) (CI-G)
    * - CD-4
      - loop and overshoot fine; READY's margin smaller
      - pm_core 1.5 to 2.5 deg lower; ready_margin sf_hot 1.71 to 0.90 us, ss_cold 1.92 to 1.23
@@ -506,17 +525,20 @@ came after the review; their latest results are CI-F's unless a run is named.
      - degrades
      - N_READY 22 (was 20): READY 0.5 us later at every corner
      - ready_order, ready_time, ramp_order, brownout_order, wake_vos
-     - @CD4@
+     - ready_order at least 1.96 us (sf_hot), ready_time at most 8.35 us (ss_cold), wake_vos at most 5.90 us (CI-F)
    * - CD-5
      - READY kept through a brown-out at fs_cold (not caused by the change)
      - fs_cold, dips to 0.6 and 0.3 V: ready_margin -5.62 and -5.52 us; RST_N stayed at VDD
        through the dip
      - blocks
-     - the three PMOS that pull the RST_N chain toward reset and READY low are thin-oxide
-       (doc/failures.md, F24); the brown-out rows run at every corner
+     - tried: the three PMOS that pull the chain toward reset thin-oxide (the dips held at fs_cold,
+       1.88 us, but with the landed start-up two fs_cold transients stopped on 'timestep too
+       small' in CI-F), and thick-oxide ones ten and forty times wider (the 0.6 V dip still
+       missed); kept thick-oxide (doc/failures.md, F24, three attempts); the brown-out rows run
+       at every corner
      - brownout_order, brownout_vref at every corner; idd_pd_boot (the thin-oxide devices'
        leakage asleep)
-     - @CD5@
+     - open: the chain stays thick-oxide (three attempts, F24); brownout_order -5.61 and -5.50 us at fs_cold, met at the other four corners (signoff sim 2026-12-27), on signoff/pending; idd_pd_boot 9.81 nA at ff_hot (CI-F)
    * - CD-6
      - start-up states clean
      - wake-ups at five corners; DC sweeps up from 0.3 V at ss_cold, fs_cold and ff_hot reach the
@@ -524,7 +546,7 @@ came after the review; their latest results are CI-F's unless a run is named.
      - note
      - none needed
      - sg_deep (false_good), wake, ramp rows
-     - @CD6@
+     - sg_deep 0 at every corner; wake, ready_order and ready_time met at every corner (CI-F)
    * - CD-7
      - other points
      - sleep 9.57 nA at ff_hot (9.65 before); thin-oxide gates at up to 1.31 V are 0.15 um^2 and
@@ -534,7 +556,7 @@ came after the review; their latest results are CI-F's unless a run is named.
      - none: the string stays until the sharper knee of CD-2 (a full-width canary into 67 units,
        or the branch's VSD sensed, would need no string)
      - idd_pd, idd_pd_boot, idd_active
-     - @CD7@
+     - idd_pd 9.84 nA and idd_pd_boot 9.81 nA at ff_hot, idd_active 13.80 uA at tt (CI-F; 13.50 uA in CI-D)
 
 The bench's figure was fed a known bad case before its pass was trusted: the detector as
 designed for the earlier mirror, on the drawn core with identical units (sg_dc at ff_hot,
@@ -1116,7 +1138,7 @@ from the blocks' own signoff runs in CI-D, and for dtm_core in CI-F:
        its centre (dummy, R G A B K B A G R, dummy; RV-21, issue 12), cascode row under it with
        the canary's half-width cascode beside XCB; NMOS row over a substrate-tie stripe
      - ptat_ratio: the PTAT step against a reference pair of the same kit devices, 1.000 to
-       1.0016 at the five corners (@PTAT@)
+       1.0016 at the five corners (CI-F)
      - one Q2 unit's source on VA: caught by lvs
      - 5758 um^2 (3593 before issue 12: single mirror units; 30 devices and 11 ports now)
    * - err_ota

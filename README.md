@@ -33,46 +33,50 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 
 ## Results
 
-From the last signoff runs: `.ci/run` (make check) on clean clones of commit ea96983 (CI-D)
-and of commit d958d93 (CI-E, the same figures for every row below), 2026-12-26, at the five
-corners of the specification (doc/design_review.rst names both):
-each drawn block's configuration SIGNOFF PASS (drc, lvs, its row, its planted fault), the
-macro's SIGNOFF OPEN, the planted faults caught (doc/design_review.rst gives the wall time).
-Every figure of the macro's rows below is from the **extracted layout** of dtm_core, err_ota and
-res_array with startup, vref_buf, pwr_hdr and wake_seq on their **schematics** (signoff prints
-"on the schematic" while any block is). Worst figure over the corners, and the figure at tt;
-signoff's own table for a run is build/signoff/inigap/spec/table.md.
+From the last signoff run: `.ci/run` (make check) on a clean clone of commit a0bd23c (CI-G),
+2026-12-27, at the five corners of the specification: each drawn block's configuration SIGNOFF
+PASS (drc, lvs, its row, its planted fault), the macro SIGNOFF OPEN (every miss on the pending
+list), the planted faults caught, 27 minutes and 196 CPU-minutes on 8 cores
+(doc/design_review.rst names the runs). Every figure of the macro's rows below is from the **extracted layout** of
+dtm_core, err_ota and res_array with startup, vref_buf, pwr_hdr and wake_seq on their
+**schematics** (signoff prints "on the schematic" while any block is); the transients run the
+sequencer's RTL co-simulated. Worst figure over the corners, and the figure at tt; signoff's own
+table for a run is build/signoff/inigap/spec/table.md.
 
 | row | limit | worst (where) | tt | status |
 |---|---|---|---|---|
-| vref (27 C, 1.08/1.2/1.32 V) | 0.570 to 0.630 V | 0.5579 V (ff_hot), 0.6424 V (ss_cold) | 0.6001 to 0.6007 V | missed at the four outer corners (F8: three attempts) |
-| tc | max 100 ppm/C | 126.4 (fs_cold, 1.32 V) | 86.8 to 87.3 | met at tt and ss_cold, missed at the other three (F7) |
-| mismatch (sigma/mean, 50 samples) | max 1.5% | 0.97% | 0.97% | met |
-| idd_active (tt, 1.2 V) | max 20 uA | | 13.50 uA | met |
-| idd_pd | max 100 nA | 9.95 nA (ff_hot) | | met |
-| idd_pd_boot (project row, CI-E) | max 100 nA | 9.61 nA (ff_hot) | | met |
-| wake (t_settle) | max 10 us | 6.03 us (sf_hot) | 5.35 us | met |
-| ready_order | min 0 us | 2.08 us (sf_hot) | | met |
-| ready_time | max 10 us | 8.60 us (ss_cold) | | met |
-| psrr (1 kHz) | min 40 dB | 35.3 dB (ff_hot) | 48.0 dB | missed at ff_hot (F12) |
-| pm_core (1 to 20 pF) | min 50 deg | 64.3 deg (fs_cold, 20 pF) | | met |
-| pm_buf (1 to 20 pF) | min 50 deg | 57.5 deg (ff_hot, 20 pF) | | met |
-| ramp_start (1 and 100 us) | 0.570 to 0.630 V | 0.5497 V (sf_hot), 0.6345 V (ss_cold) | 0.6004 V | missed at three corners (the spread of vref) |
+| vref (27 C, 1.08/1.2/1.32 V) | 0.570 to 0.630 V | 0.5577 V (ff_hot), 0.6423 V (ss_cold) | 0.5999 to 0.6006 V | missed at the four outer corners (F8: three attempts) |
+| tc | max 100 ppm/C | 126.7 (sf_hot, 1.08 V) | 87.0 to 87.4 | met at tt and ss_cold, missed at the other three (F7) |
+| mismatch (sigma/mean, 50 samples) | max 1.5% | 1.24% | 1.24% | met |
+| idd_active (tt, 1.2 V) | max 20 uA | | 13.80 uA | met |
+| idd_pd | max 100 nA | 9.58 nA (ff_hot) | 0.31 nA | met |
+| idd_pd_boot (project row) | max 100 nA | 9.58 nA (ff_hot) | 0.30 nA | met |
+| wake (t_settle) | max 10 us | 6.39 us (sf_hot) | 5.45 us | met |
+| ready_order | min 0 us | 1.96 us (sf_hot) | 2.16 us | met |
+| ready_time | max 10 us | 8.35 us (ss_cold) | 7.60 us | met |
+| psrr (1 kHz) | min 40 dB | 35.8 dB (ff_hot) | 47.7 dB | missed at ff_hot (F12) |
+| pm_core (1 to 20 pF) | min 50 deg | 63.2 deg (fs_cold, 20 pF) | 74.1 deg | met |
+| pm_buf (1 to 20 pF) | min 50 deg | 57.5 deg (ff_hot, 20 pF) | 58.5 deg | met |
+| ramp_start (1 and 100 us) | 0.570 to 0.630 V | 0.6343 V (ss_cold), 0.5562 V (ff_hot), 0.5494 V (sf_hot; its 1 us run refused, not settled 20 us after) | 0.6003 V | missed at three corners (the spread of vref) |
 | model_err | max 2 mV | | | not built yet |
 | seq_bench | max 0 | | 0 | met |
 | seq_setup, seq_hold, seq_drc | | | | not built yet |
-| tc_typ (stretch) | max 40 ppm/C | | 87.2 | missed |
-| wake_typ (stretch) | max 3 us | | 5.35 us | missed |
+| tc_typ (stretch) | max 40 ppm/C | | 87.0 | missed |
+| wake_typ (stretch) | max 3 us | | 5.45 us | missed |
 
-The project's own rows in the same run: READY after the settled output on supply ramps of 1
-and 100 us (ramp_order) at least 2.05 us (sf_hot), after sleeps of 100 ns to 10 us at least
-2.53 us, after brown-outs to 0.6 and 0.3 V at tt 2.98 us: met; headroom rows met at 27 C and at
-each corner's temperature but ota_out and ota_out_t at the hot corners; pm_buf_boost at least
-62.0 deg; vout_peak 0.776 V (ff_hot) against 0.65 V, missed; ramp_vos 0.645 V at ss_cold with
-+1.5 mV of OTA offset, missed; supply-good's let-go (sg_letgo) 422 mV below the core's
-regulation at ff_hot (its floor, sg_floor, 0.55 V against 0.5 V, met in CI-E) and its release under mismatch (sg_release_mc, 8 to 15 of 30 seeds not
-released), missed. The drawn blocks' own rows: ptat_ratio 1.000 to 1.0015, ota_gain 43.3 to
-46.5 dB, r2a_r1 within 5e-5%.
+The project's own rows in the same run: the wake-up's transistor twin at tt within 33 ns of the
+co-simulated wake-up (goals met); READY after sleeps of 100 ns to 10 us at least 2.46 us after
+the settled output, and after a 1 ms sleep with the clock stopped at least 2.80 us (fs_cold);
+headroom rows met at 27 C and at each corner's temperature but ota_out and ota_out_t at the hot
+corners; pm_buf_boost at least 62.9 deg; vout_peak 0.855 V (ff_hot) against 0.65 V, missed;
+ramp_vos 0.645 V at ss_cold with +1.5 mV of OTA offset, missed. Supply-good (the canary
+detector): let-go 16 (ff_hot) to 46 mV (tt) above the supply down to which VREF holds its 1.08 V
+value, good again by 1.011 to 1.046 V going up, no false "good" below the let-go; the brown-out
+rows run at every corner: READY waits for the settled output after dips to 0.6 and 0.3 V at tt,
+ss_cold, ff_hot and sf_hot (at least 1.99 us), not at fs_cold (-5.61 us; F24, open); under
+mismatch (30 seeds at tt, ss_cold, fs_cold) every seed releases, with 12.2 to 17.3 mV to spare
+three sigma under the mean. The drawn blocks' own rows: ptat_ratio
+1.000 to 1.0016, ota_gain 43.3 to 46.5 dB, r2a_r1 within 5e-5%.
 
 Rows that miss, and everything not built yet, are in `signoff/pending` with their figures and
 reasons; design failures met on the way, with their attempts, are in `doc/failures.md`; each

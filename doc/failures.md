@@ -397,7 +397,7 @@ block named, run with the kit's models at tt).
   deviation from its value at 1.08 V (RV-22). The tap's setting is F25; the figures are in
   doc/design_review.rst (CD rows) and the README's results.
 
-## F20. The CI run stays over 45 minutes: the transients' cost is the models' (RV-1, open)
+## F20. The CI run stayed over 45 minutes: the transients' cost is the models' (RV-1, RV-16)
 - Seen: CI-D took 63.1 minutes on 8 cores and the landing's run 67.6; the issue asks for 45.
   Single runs on the commit after CI-D (signoff sim, one bench at one corner, 4 to 8 runs side
   by side on this machine, 2026-12-26): a wake-up 790 to 960 s at the five corners (791 s alone,
@@ -432,6 +432,18 @@ block named, run with the kit's models at tt).
   runs (fs_cold, seed 25) stopped: its sweep's transient fallback failed ('timestep too
   small'), a point the 1 mV steps of CI-D had passed. Open: a way past F9's stop that allows longer steps, or fewer model evaluations per
   wake-up (the sequencer's 422 transistors are 71% of the macro's 592).
+- Since (issue 12, RV-16): the transients in which the sequencer counts run its RTL
+  co-simulated (d_cosim, Icarus) with kit cells on VDDD at its pins, gear of order 2 and a 20 ns
+  longest step (F22); the wake-up at tt took 52 s against 219 s for its transistor twin (same
+  figures within 7 ns then). The landing CI of commit 5e2822a (before the canary detector; exit 2, its
+  brown-out rows failing unlisted) took 22 min and 172 CPU-min with the brown-out rows at every
+  corner and the 1 ms re-wake at the cold corners. CI-F (the canary detector, 2026-12-27) took 37 min and 247
+  CPU-min on 8 cores: the sg_dc bench now runs three sweeps (down, up and the comparator's input
+  at 1.08 V) in 95 runs, the cold corners' runs 40 to 60 s each and some seeds minutes where the
+  operating point falls to ngspice's transient fallback; the wake-up's twin takes a 2 ns step
+  (F9). The mismatch runs now leave out the down sweep and the input sweep is two thirds as
+  long: CI-G (doc/design_review.rst) took 27 min (1642 s) and 196 CPU-min on 8 cores, inside
+  issue 12's 30 minutes and 200 CPU-minutes, with little to spare on CPU.
 
 ## F21. Halving only A and B moved Vref by 4% (RV-21)
 - Seen: A and B drawn as two 2.5u/10u halves each (ABBA), the reference and VBG's output still one
