@@ -6,7 +6,8 @@
 * in 1 mV steps from 0.9 V (under every let-go, above the core's collapse) to 1.32 V; then, at
 * VDD = 1.08 V, the comparator's reference input is raised above VBG by VSGI (spice/inigap.spice)
 * until the detector says not good. Supply-good is read at RST_N (EN and SG, on VDD): good when
-* above VDD/2. 16 s of CPU a run at tt, 25 to 45 s at the cold corners. Every figure is refused
+* above VDD/2. About 18 s of CPU a run at tt (13 s with sweepdown = 0), 40 to 60 s at the cold
+* corners, minutes where a point falls to ngspice's transient fallback. Every figure is refused
 * when the core is not in its working state at 1.08 and 1.32 V (VBG out of 0.5..0.7 V or
 * |VA - VB| over 5 mV), and those of the up sweep and the VSGI sweep also when the core leaves it
 * there or the sweep stops early.
@@ -152,8 +153,8 @@ if $okdown & oku
 end
 * the release margin: at 1.08 V, VSGI raises the comparator's VBG input in 1 mV steps from
 * -100 mV (ktap 100 mV further above it than in the macro) to +100 mV; the margin is VSGI where
-* RST_N falls through VDD/2, interpolated between the two points either side (within 0.5 mV,
-* against a spread of about 4 mV over the seeds)
+* RST_N falls through VDD/2; RST_N switches within one step, so the figure is good to the 1 mV
+* step, against a sigma of 8 to 11 mV over the seeds
 alter VDD dc=1.08
 save rst_n xdut.vbg xdut.va xdut.vb
 dc v.xdut.vsgi -0.1 0.1 1m

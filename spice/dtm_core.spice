@@ -48,7 +48,8 @@ XCG  VBG VCAS ng VDDA sg13_lv_pmos w=4u l=2u ng=1 m=1
 * 0.31 V above VBG, so this stack runs out of headroom before the VBG branch as VDDA falls. Half
 * rather than a full copy: 0.65 uA rather than 1.3 uA, and 0.2 pF rather than 0.4 pF more on VG,
 * whose pole sits near the core loop's crossing (pm_core 2 deg lower with it) and which slows the
-* recovery from the start-up kick; its 0.33% of current mismatch is most of the detector's spread
+* recovery from the start-up kick; its current mismatch against XMG is the largest single share of
+* the detector's spread (doc/design_review.rst, the detector's review)
 XMK  nk VG VDDA VDDA sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 XCK  CAN VCAS nk VDDA sg13_lv_pmos w=2u l=2u ng=1 m=1
 

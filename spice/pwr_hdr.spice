@@ -173,8 +173,9 @@ XPKIN PARKB pkb VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
 *   release margin: the comparator's spare
 *   input at 1.08 V                              25.5    33.5     8.5    16.5    28.5  mV
 * The release margin is set by a ratio of like resistors and the logarithm of a device ratio,
-* not by a precise current ratio; its spread is 3.5 to 4.6 mV (sigma), mostly the canary's
-* mismatch against XMG.
+* not by a precise current ratio; over 30 mismatch seeds its sigma is 8 to 11 mV at tt, ss_cold
+* and fs_cold (12 to 17 mV left three sigma under the mean); the canary against XMG is its
+* largest single share.
 * With the core off or starting, VBG and CAN are near 0 V: the pair has no tail, the leaker XCL
 * holds co high and SG says not good. Draws about 0.7 uA awake (the canary 0.65), nothing asleep.
 * The string: the res_array unit (rppd 0.5u x 20u, and two half units beside the tap) one an

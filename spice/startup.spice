@@ -6,8 +6,8 @@
 *   ENB (VDD level, high while asleep) holds VC at VSS, so every wake starts from the zero state.
 * Never clamps VG, VC or VBG while awake.
 .subckt startup VDDA VSS VBG VC VG PRE BOOST ENB
-* sense: NMOS on VBG against a weak long-channel PMOS pull-up (tens of nA) -> X is high while
-* VBG is low; the only static current once the core runs
+* sense: NMOS on VBG against a weak long-channel PMOS pull-up -> X is high while VBG is low;
+* the pull-up, 0.25 to 0.52 uA over the corners, is the only static current once the core runs
 XMS1 X VBG VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=1
 XMS2 X VSS VDDA VDDA sg13_lv_pmos w=0.3u l=30u ng=1 m=1
 * kick: NMOS follower lifts VC while VBG is low and is cut off (VGS < 0) once X falls, so it
