@@ -7,6 +7,10 @@ planted fault that covers it, and its latest result with the run that made it.
 
 Runs named below:
 
+- **CI-H**: ``.ci/run`` on a clean clone of commit d72e023 (CI-G's benches and netlists; only
+  comments and documents changed), 2026-12-27, 8 cores, empty HOME: exit 0, SIGNOFF OPEN; wall
+  time 1699 s (28 min), CPU time of every process it ran 12530 s (208 CPU-min), over the 200
+  CPU-minutes where CI-G counted 196: the CPU budget has no margin (signoff/pending, ci_time).
 - **CI-G**: ``.ci/run`` on a clean clone of commit a0bd23c (issue 12: the canary detector, the
   co-simulated sequencer, the earlier start-up, the thick-oxide reset chain), 2026-12-27, 8
   cores, empty HOME: dtm_core, err_ota and res_array SIGNOFF PASS;
@@ -390,7 +394,7 @@ stays open after a fourth attempt; the others were repaired in issue 12. Latest 
        re-wake at the cold corners now run in CI
      - .ci/run's time line (wall and CPU time); rows wake_twin, ready_time_twin (goals
        twin_settle_ns, twin_ready_ns: at most 50 ns between the twins)
-     - CI-F: 2267 s (37 min) and 247 CPU-min on 8 cores, exit 2 (three runs that stopped: F24, F25); CI-G: 1642 s (27 min) and 196 CPU-min, exit 0: within the 30 minutes and 200 CPU-minutes. The twins: wake_twin 5.4806 us against the co-simulated 5.4478 us (32.8 ns), ready_time_twin 7.60323 against 7.60328 us (goals twin_settle_ns and twin_ready_ns met, CI-F)
+     - CI-F: 2267 s (37 min) and 247 CPU-min on 8 cores, exit 2 (three runs that stopped: F24, F25); CI-G: 1642 s (27 min) and 196 CPU-min, exit 0; CI-H, the same benches: 1699 s (28 min) and 208 CPU-min. Wall time within 30 minutes; CPU time at the 200 CPU-minutes, over it in CI-H: open (signoff/pending, ci_time). The twins: wake_twin 5.4806 us against the co-simulated 5.4478 us (32.8 ns), ready_time_twin 7.60323 against 7.60328 us (goals twin_settle_ns and twin_ready_ns met, CI-F)
    * - RV-17
      - supply-good never releases in some dies
      - 8, 14 and 15 of 30 seeds at tt, ss_cold and fs_cold never released (old detector)

@@ -36,8 +36,8 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 From the last signoff run: `.ci/run` (make check) on a clean clone of commit a0bd23c (CI-G),
 2026-12-27, at the five corners of the specification: each drawn block's configuration SIGNOFF
 PASS (drc, lvs, its row, its planted fault), the macro SIGNOFF OPEN (every miss on the pending
-list), the planted faults caught, 27 minutes and 196 CPU-minutes on 8 cores
-(doc/design_review.rst names the runs). Every figure of the macro's rows below is from the **extracted layout** of
+list), the planted faults caught, 27 minutes and 196 CPU-minutes on 8 cores (CI-H on the same
+benches: 28 minutes, 208 CPU-minutes; doc/design_review.rst names the runs). Every figure of the macro's rows below is from the **extracted layout** of
 dtm_core, err_ota and res_array with startup, vref_buf, pwr_hdr and wake_seq on their
 **schematics** (signoff prints "on the schematic" while any block is); the transients run the
 sequencer's RTL co-simulated. Worst figure over the corners, and the figure at tt; signoff's own

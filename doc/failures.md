@@ -443,7 +443,8 @@ block named, run with the kit's models at tt).
   operating point falls to ngspice's transient fallback; the wake-up's twin takes a 2 ns step
   (F9). The mismatch runs now leave out the down sweep and the input sweep is two thirds as
   long: CI-G (doc/design_review.rst) took 27 min (1642 s) and 196 CPU-min on 8 cores, inside
-  issue 12's 30 minutes and 200 CPU-minutes, with little to spare on CPU.
+  issue 12's 30 minutes and 200 CPU-minutes; CI-H, on the same benches, counted 208 CPU-min
+  (28 min): the CPU budget has no margin (open).
 
 ## F21. Halving only A and B moved Vref by 4% (RV-21)
 - Seen: A and B drawn as two 2.5u/10u halves each (ABBA), the reference and VBG's output still one
