@@ -23,7 +23,7 @@ seq:
 	bash scripts/seq_bench.sh
 
 # the sequencer's RTL compiled for the transient benches, which run it in ngspice's d_cosim
-# (Icarus through ivlng; spice/inigap.spice, wake_seq_cs), with the netlist's N_PRE and N_READY
+# (Icarus through ivlng; benches/inigap_tb.inc, wake_seq_cs), with the netlist's N_PRE and N_READY
 COSIM := build/cosim/wake_seq_cosim.vvp
 cosim: $(COSIM)
 $(COSIM): rtl/wake_seq.sv tb/wake_seq_cosim.sv Makefile

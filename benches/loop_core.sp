@@ -11,7 +11,7 @@
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VCLK clk 0 0
-XDUT vdd 0 en clk vref vref vco vci ready clkg rst_n pre_done ready_i vddd inigap_brk
+XDUT vdd 0 en clk vref vref vco vci ready clkg rst_n pre_done ready_i vddd va va vbg vbg inigap_brk
 Vinj vci vco dc 0 ac 1
 Iinj 0 vci dc 0 ac 0
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
@@ -27,7 +27,7 @@ VRI ready_i 0 {vdd}
 * VBG, VA and VB guessed alone the operating point still fell to ngspice's transient fallback
 * at the cold corners, and that fallback stopped on 'timestep too small' at ss_cold with 20 pF
 * (doc/failures.md, F14). The working-state checks below still judge the point that is found
-.nodeset v(xdut.vbg)=0.6 v(xdut.va)=0.34 v(xdut.vb)=0.34
+.nodeset v(vbg)=0.6 v(va)=0.34 v(xdut.vb)=0.34
 .nodeset v(xdut.vg)={vdd-0.6} v(xdut.ibp)={vdd-0.47} v(xdut.ibn)=0.32
 .nodeset v(xdut.xbuf.n1)={vdd-0.33} v(xdut.xbuf.nd)={vdd-0.33} v(xdut.xbuf.nz)={vdd-0.33}
 .nodeset v(xdut.xpwr.sx)={vdd} v(xdut.xpwr.rr)=0
@@ -49,8 +49,8 @@ VRI ready_i 0 {vdd}
 optran 1 1 1 10n 40u 0
 op
 let vref0 = v(vref)
-let vbg = v(xdut.vbg)
-let vos = v(xdut.vb) - v(xdut.va)
+let vbg = v(vbg)
+let vos = v(xdut.vb) - v(va)
 let ok = (vbg gt 0.5) & (vbg lt 0.7) & (abs(vos) lt 5m) & (v(xdut.pre) lt v(vdd)/2) & (v(ready) gt v(vdd)/2)
 set ok_op = $&ok
 set vref_op = $&vref0
@@ -58,7 +58,7 @@ set vref_op = $&vref0
 * by under 0.1 mV, or the figures below would be taken about an unsettled point
 tran 100n 20u
 let drift_mv = maximum(abs(v(vref) - op1.vref0))*1000
-let drift_bg = maximum(abs(v(xdut.vbg) - op1.vbg))*1000
+let drift_bg = maximum(abs(v(vbg) - op1.vbg))*1000
 let drift_mv = (drift_mv gt drift_bg) ? drift_mv : drift_bg
 echo "drift_mv = $&drift_mv"
 let ok2 = $ok_op & (drift_mv lt 0.1)

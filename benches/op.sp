@@ -11,7 +11,7 @@
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VCLK clk 0 0
-XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd inigap_brk
+XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd va va vbg vbg inigap_brk
 * next-stage load: 10 pF of cap_cmim, four plates (a plate is 7 to 75 um a side)
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}
@@ -26,7 +26,7 @@ VRI ready_i 0 {vdd}
 * VBG, VA and VB guessed alone the operating point still fell to ngspice's transient fallback
 * at the cold corners, and that fallback stopped on 'timestep too small' at ss_cold with 20 pF
 * (doc/failures.md, F14). The working-state checks below still judge the point that is found
-.nodeset v(xdut.vbg)=0.6 v(xdut.va)=0.34 v(xdut.vb)=0.34
+.nodeset v(vbg)=0.6 v(va)=0.34 v(xdut.vb)=0.34
 .nodeset v(xdut.vg)={vdd-0.6} v(xdut.ibp)={vdd-0.47} v(xdut.ibn)=0.32
 .nodeset v(xdut.xbuf.n1)={vdd-0.33} v(xdut.xbuf.nd)={vdd-0.33} v(xdut.xbuf.nz)={vdd-0.33}
 .nodeset v(xdut.xpwr.sx)={vdd} v(xdut.xpwr.rr)=0
@@ -39,9 +39,9 @@ VRI ready_i 0 {vdd}
 optran 1 1 1 10n 40u 0
 op
 let vref = v(vref)
-let vbg = v(xdut.vbg)
-let va = v(xdut.va)
-let vos_mv = (v(xdut.vb) - v(xdut.va))*1000
+let vbg = v(vbg)
+let va = v(va)
+let vos_mv = (v(xdut.vb) - v(va))*1000
 let vdda = v(xdut.vdda)
 let vddb = v(xdut.vddb)
 let idd_ua = -i(VDD)*1e6
@@ -81,10 +81,10 @@ let ok = (vbg gt 0.5) & (vbg lt 0.7) & (abs(vos_mv) lt 5) & (pre lt v(vdd)/2) & 
 set ok_op = $&ok
 set vref_op = $&vref
 * the settled check: 20 us of transient from the point just found
-save vref xdut.vbg
+save vref vbg
 tran 100n 20u
 let drift = maximum(abs(v(vref) - op1.vref))*1000
-let drift_bg = maximum(abs(v(xdut.vbg) - op1.vbg))*1000
+let drift_bg = maximum(abs(v(vbg) - op1.vbg))*1000
 let drift_mv = (drift gt drift_bg) ? drift : drift_bg
 echo "drift_mv = $&drift_mv"
 let ok = $ok_op & (drift_mv lt 0.1)

@@ -13,6 +13,8 @@
 * bench judges that case.
 * vos (V) is an offset source in series with the OTA's INP: the +-3 sigma runs.
 .include spice/inigap.spice
+* the benches' wrappers: inigap_cs, the macro with its sequencer co-simulated
+.include benches/inigap_tb.inc
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
 .param tramp=100u

@@ -10,6 +10,8 @@
 * on the circuit) put a breakpoint every 10 ns over the first wake-up and the second (the wake
 * bench's longest step is 20 ns), so only the quiet sleep takes long steps.
 .include spice/inigap.spice
+* the benches' wrappers: inigap_cs, the macro with its sequencer co-simulated
+.include benches/inigap_tb.inc
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
 .param tsleep=1u

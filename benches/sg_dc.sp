@@ -4,13 +4,13 @@
 * the slope term is off and only the level acts), VDD swept down by .dc from 1.32 V to 0.45 V in
 * 2 mV steps (each point starts from the one above, as a slowly falling supply would), then up
 * in 1 mV steps from 0.9 V (under every let-go, above the core's collapse) to 1.32 V; then, at
-* VDD = 1.08 V, the comparator's reference input is raised above VBG by VSGI (spice/inigap.spice)
-* until the detector says not good. Supply-good is read at RST_N (EN and SG, on VDD): good when
-* above VDD/2. About 18 s of CPU a run at tt (13 s with sweepdown = 0), 40 to 60 s at the cold
-* corners, minutes where a point falls to ngspice's transient fallback. Every figure is refused
-* when the core is not in its working state at 1.08 and 1.32 V (VBG out of 0.5..0.7 V or
-* |VA - VB| over 5 mV), and those of the up sweep and the VSGI sweep also when the core leaves it
-* there or the sweep stops early.
+* VDD = 1.08 V, the comparator's reference input is raised above VBG by VSGI (a source of this
+* deck, on inigap_brk's VBG and VBGS ports) until the detector says not good. Supply-good is
+* read at RST_N (EN and SG, on VDD): good when above VDD/2. About 18 s of CPU a run at tt (13 s
+* with sweepdown = 0), 40 to 60 s at the cold corners, minutes where a point falls to ngspice's
+* transient fallback. Every figure is refused when the core is not in its working state at 1.08
+* and 1.32 V (VBG out of 0.5..0.7 V or |VA - VB| over 5 mV), and those of the up sweep and the
+* VSGI sweep also when the core leaves it there or the sweep stops early.
 *   vdd_reg_v          the highest VDD under 1.08 V at which VREF is more than 1 mV off its value at
 *                      1.08 V: the supply down to which the core regulates
 *   vdd_sg_off_v       the highest VDD at which RST_N is low (the let-go); 0.45 V when RST_N is
@@ -33,9 +33,12 @@
 .param sweepdown=1
 .csparam sweepdown={sweepdown}
 VDD vdd 0 {vdd}
-XDUT vdd 0 vdd 0 vref vref vc vc ready clkg rst_n vdd vdd vddd inigap_brk
+XDUT vdd 0 vdd 0 vref vref vc vc ready clkg rst_n vdd vdd vddd va va vbg vbgs inigap_brk
+* VSGI joins VBG to the supply-good comparator's reference input (inigap_brk's VBGS): 0 V but in
+* the release-margin sweep below, which steps it at 1.08 V
+VSGI vbgs vbg dc 0
 * the first guess (as in the op bench), at 1.32 V
-.nodeset v(xdut.vbg)=0.6 v(xdut.va)=0.34 v(xdut.vb)=0.34
+.nodeset v(vbg)=0.6 v(va)=0.34 v(xdut.vb)=0.34
 .nodeset v(xdut.vg)=0.72 v(xdut.ibp)=0.85 v(xdut.ibn)=0.32
 .nodeset v(xdut.xbuf.n1)=0.99 v(xdut.xbuf.nd)=0.99 v(xdut.xbuf.nz)=0.99
 .nodeset v(xdut.xpwr.sx)=1.32 v(xdut.xpwr.rr)=0
@@ -58,7 +61,7 @@ optran 1 1 1 10n 40u 0
 option itl2=200
 set okdown = 1
 if sweepdown
-save vdd vref rst_n xdut.vbg xdut.va xdut.vb
+save vdd vref rst_n vbg va xdut.vb
 * down to 0.45 V, under every let-go and under sg_floor's 0.5 V: below it the points stopped on
 * 'timestep too small' in one seed of 30 at ss_cold (0.412 V) and one at fs_cold
 dc VDD 1.32 0.45 -2m
@@ -67,11 +70,11 @@ let vr = v(vref)
 let good = v(rst_n) gt s/2
 meas dc v108 find v(vref) at=1.08
 meas dc v132 find v(vref) at=1.32
-meas dc vbg108 find v(xdut.vbg) at=1.08
-meas dc vbg132 find v(xdut.vbg) at=1.32
-meas dc va108 find v(xdut.va) at=1.08
+meas dc vbg108 find v(vbg) at=1.08
+meas dc vbg132 find v(vbg) at=1.32
+meas dc va108 find v(va) at=1.08
 meas dc vb108 find v(xdut.vb) at=1.08
-meas dc va132 find v(xdut.va) at=1.32
+meas dc va132 find v(va) at=1.32
 meas dc vb132 find v(xdut.vb) at=1.32
 let ok = (vbg108 gt 0.5) & (vbg108 lt 0.7) & (vbg132 gt 0.5) & (vbg132 lt 0.7)
 let ok = ok & (abs(va108 - vb108) lt 5m) & (abs(va132 - vb132) lt 5m)
@@ -132,7 +135,7 @@ let above = su ge 1.08
 let nlow = mean(above * (1 - goodu))*length(goodu)
 let vdd_on = maximum(su * (1 - goodu)) + 1m
 * the core in its working state at every point from 1.08 V up, or released is refused
-let offu = above * ((v(xdut.vbg) lt 0.5) | (v(xdut.vbg) gt 0.7) | (abs(v(xdut.va) - v(xdut.vb)) gt 5m))
+let offu = above * ((v(vbg) lt 0.5) | (v(vbg) gt 0.7) | (abs(v(va) - v(xdut.vb)) gt 5m))
 let noffu = mean(offu)*length(offu)
 let oku = (noffu eq 0) & (length(su) eq 421)
 if oku eq 0
@@ -156,13 +159,13 @@ end
 * RST_N falls through VDD/2; RST_N switches within one step, so the figure is good to the 1 mV
 * step, against a sigma of 8 to 11 mV over the seeds
 alter VDD dc=1.08
-save rst_n xdut.vbg xdut.va xdut.vb
-dc v.xdut.vsgi -0.1 0.1 1m
+save rst_n vbg va xdut.vb
+dc VSGI -0.1 0.1 1m
 let gm = v(rst_n) gt 0.54
-meas dc vbgm find v(xdut.vbg) at=0
-meas dc vam find v(xdut.va) at=0
+meas dc vbgm find v(vbg) at=0
+meas dc vam find v(va) at=0
 meas dc vbm find v(xdut.vb) at=0
-let offm = (v(xdut.vbg) lt 0.5) | (v(xdut.vbg) gt 0.7) | (abs(v(xdut.va) - v(xdut.vb)) gt 5m)
+let offm = (v(vbg) lt 0.5) | (v(vbg) gt 0.7) | (abs(v(va) - v(xdut.vb)) gt 5m)
 let okm = (vbgm gt 0.5) & (vbgm lt 0.7) & (abs(vam - vbm) lt 5m) & (mean(offm) eq 0)
 let okm = okm & (length(gm) eq 201)
 let ngm = mean(gm)*length(gm)

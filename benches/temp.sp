@@ -6,7 +6,7 @@
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VCLK clk 0 0
-XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd inigap_brk
+XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd va va vbg vbg inigap_brk
 * the next stage's load does not change a DC sweep
 * the settled sequencer's outputs (PRE_DONE and READY_I high), driven at VDD
 VPD pre_done 0 {vdd}
@@ -17,7 +17,7 @@ VRI ready_i 0 {vdd}
 * VBG, VA and VB guessed alone the operating point still fell to ngspice's transient fallback
 * at the cold corners, and that fallback stopped on 'timestep too small' at ss_cold with 20 pF
 * (doc/failures.md, F14). The working-state checks below still judge the point that is found
-.nodeset v(xdut.vbg)=0.6 v(xdut.va)=0.34 v(xdut.vb)=0.34
+.nodeset v(vbg)=0.6 v(va)=0.34 v(xdut.vb)=0.34
 .nodeset v(xdut.vg)={vdd-0.6} v(xdut.ibp)={vdd-0.47} v(xdut.ibn)=0.32
 .nodeset v(xdut.xbuf.n1)={vdd-0.33} v(xdut.xbuf.nd)={vdd-0.33} v(xdut.xbuf.nz)={vdd-0.33}
 .nodeset v(xdut.xpwr.sx)={vdd} v(xdut.xpwr.rr)=0
@@ -30,8 +30,8 @@ VRI ready_i 0 {vdd}
 optran 1 1 1 10n 40u 0
 dc temp -40 125 5
 let vref = v(vref)
-let vbg = v(xdut.vbg)
-let vos = v(xdut.vb) - v(xdut.va)
+let vbg = v(vbg)
+let vos = v(xdut.vb) - v(va)
 let bad = (vbg lt 0.5) | (vbg gt 0.7) | (abs(vos) gt 5m) | (v(xdut.pre) gt v(vdd)/2) | (v(ready) lt v(vdd)/2)
 let nbad = mean(bad)*length(bad)
 let vmax = maximum(vref)

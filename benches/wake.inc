@@ -3,6 +3,8 @@
 * includes this file. EN is low for 1 us (nodes discharged, bench clock running), then high;
 * 10 pF of cap_cmim loads VREF. Final = mean VREF over the last 1 us.
 .include spice/inigap.spice
+* the benches' wrappers: inigap_cs (wake) and inigap_vos (wake_tr)
+.include benches/inigap_tb.inc
 .param cload=10p
 .param wcl={sqrt(cload/4/1.5e-3)}
 .param vos=0

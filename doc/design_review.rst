@@ -764,6 +764,28 @@ specification and the change, on a scratch copy with the change applied, before 
        commit); open, on signoff/pending
 
 
+Findings filed as issues (IS rows)
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 20 7 22 12 16
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - latest result
+   * - IS-18
+     - 0 V bench sources VOS, VSGI in the shipped inigap_brk
+     - top_view: 6 ideal elements
+     - note
+     - port pairs VA/VAI, VBG/VBGS; sources in benches only (F26)
+     - row top_ideal; fault is18_top_vos_source
+     - CI-I: PENDING
+
 Process spread of VA (DR-6)
 ---------------------------
 

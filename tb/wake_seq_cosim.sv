@@ -1,7 +1,7 @@
 // wake_seq_cosim: the wake-up sequencer as ngspice's d_cosim runs it (Icarus through ivlng).
 //
 // ivlng maps the top module's ports in their order: inputs [CLK RST_N], outputs [PRE_DONE
-// READY_I XBAD]; the transient benches' harness (wake_seq_cs in spice/inigap.spice) bridges them.
+// READY_I XBAD]; the transient benches' harness (wake_seq_cs in benches/inigap_tb.inc) bridges them.
 `timescale 1ns/1ps
 
 module wake_seq_cosim #(

@@ -112,7 +112,7 @@ sleep with the clock stopped, at tt and the cold corners; CI runs the cold corne
 
 The transient benches in which the sequencer counts (wake, ramp and brown-out, rewake) run its
 RTL co-simulated: ngspice's d_cosim runs rtl/wake_seq.sv in Icarus, with kit cells on VDDD at
-its pins (spice/inigap.spice, wake_seq_cs). The power-down benches (supply, sleep), where the
+its pins (benches/inigap_tb.inc, wake_seq_cs). The power-down benches (supply, sleep), where the
 logic's leakage is the figure, and one wake-up at typical (wake_tr, the co-simulated wake's
 twin) simulate its standard-cell netlist on transistors.
 
@@ -155,11 +155,11 @@ where named. Pictures rendered by `scripts/plot_layout.py` (KLayout):
 
 | folder | what |
 |---|---|
-| `spice/` | one leaf block a file (dtm_core, res_array, err_ota, startup, vref_buf, pwr_hdr), the generated sequencer netlist (wake_seq) and the top (inigap, not a signoff cell) |
+| `spice/` | one leaf block a file (dtm_core, res_array, err_ota, startup, vref_buf, pwr_hdr), the generated sequencer netlist (wake_seq) and the top (inigap.spice: inigap and inigap_brk, not signoff cells; only the blocks' instances, no ideal element: row top_ideal) |
 | `rtl/`, `tb/` | the wake-up sequencer, its Icarus bench and its wrapper for d_cosim |
-| `benches/` | plain ngspice decks, one a bench: dtmost, junction, op, temp, psrr, loop_core, loop_buf, supply, sleep, wake and its twin wake_tr (their body wake.inc), rewake, ramp, sg_dc, and the drawn blocks' own (dtm_core_ptat, err_ota_gain, res_array_ratio) |
+| `benches/` | plain ngspice decks, one a bench: dtmost, junction, op, temp, psrr, loop_core, loop_buf, supply, sleep, wake and its twin wake_tr (their body wake.inc), rewake, ramp, sg_dc, and the drawn blocks' own (dtm_core_ptat, err_ota_gain, res_array_ratio); inigap_tb.inc, the benches' wrappers of the macro (an OTA offset, the co-simulated sequencer) |
 | `layout/` | one Magic Tcl script a drawn block (dtm_core, err_ota, res_array) |
 | `signoff/` | the configuration (inigap.toml), the drawn blocks' own (dtm_core, err_ota, res_array), the crossings' (outside CI), the locked limits and corners, the pending list |
-| `scripts/` | the sequencer's bench and synthesis, the resistor-array generator, the GDS post-step, the layout pictures |
+| `scripts/` | the sequencer's bench and synthesis, the top netlist's bench (top_view), the resistor-array generator, the GDS post-step, the layout pictures |
 | `tests/faults/` | planted faults (patches that signoff applies to a copy) |
 | `doc/` | the design failures, the review table, the layout pictures |

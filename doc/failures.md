@@ -597,3 +597,17 @@ block named, run with the kit's models at tt).
   temperature, so that the canary loses headroom just before the VBG branch at every process;
   and VBG's trim (F8), which takes the process spread out of the canary's headroom.
 
+
+## F26. Bench hooks shipped in the macro's top netlist (issue 18)
+- Seen (issue 18; bench top_view, which counted 6 elements that are neither kit devices nor
+  instances in spice/inigap.spice): the shipped inigap_brk held two 0 V sources, VOS between
+  the core's node A and the error OTA's input and VSGI between VBG and the supply-good
+  comparator's input, and the file also held the benches' wrappers with the co-simulation
+  bridges. With 0 V no figure moved; an integrator's simulation or LVS netlist would take them in.
+- Cause: the offset runs and sg_dc's release-margin sweep needed a source on those nets, and it
+  was put where it was easiest to reach. spice/inigap.spice is not a signoff cell, so no check
+  looked at its elements.
+- Fix: inigap_brk brings VA/VAI and VBG/VBGS out as port pairs, which inigap joins with a plain
+  net; the offset source sits in the benches' wrappers (benches/inigap_tb.inc, with the
+  co-simulated sequencer) and the stepped source in sg_dc. The row top_ideal (bench top_view)
+  fails on any ideal element in the file, and the planted fault is18_top_vos_source puts one back.
