@@ -529,7 +529,7 @@ came after the review; their latest results are CI-F's unless a run is named.
      - degrades
      - N_READY 22 (was 20): READY 0.5 us later at every corner
      - ready_order, ready_time, ramp_order, brownout_order, wake_vos
-     - ready_order at least 1.96 us (sf_hot), ready_time at most 8.35 us (ss_cold), wake_vos at most 5.90 us (CI-F)
+     - ready_order at least 1.96 us (sf_hot), ready_time at most 8.35 us (ss_cold; for a wake that follows an earlier one, the first wake after power-up 9.60 us there: IS-19), wake_vos at most 5.90 us (CI-F)
    * - CD-5
      - READY kept through a brown-out at fs_cold (not caused by the change)
      - fs_cold, dips to 0.6 and 0.3 V: ready_margin -5.62 and -5.52 us; RST_N stayed at VDD
@@ -785,6 +785,13 @@ Findings filed as issues (IS rows)
      - port pairs VA/VAI, VBG/VBGS; sources in benches only (F26)
      - row top_ideal; fault is18_top_vos_source
      - CI-I: PENDING
+   * - IS-19
+     - READY never rises: ss, 1.08 V, 60 to 125 C; fs, 1.08 V, 27 C. First wake after power-up slower
+     - make crossings (ss_hot)
+     - degrades
+     - none yet (F25); documented
+     - pending ready_slow_1v08
+     - open; first wake READY 9.60 us, ss_cold (scratch)
 
 Process spread of VA (DR-6)
 ---------------------------
@@ -1136,7 +1143,7 @@ against 1.026 V); the other crossings release (margins 8.5 to 45.5 mV) and let g
 above the regulating supply; the run at fs_cold_lo stopped on 'timestep too small' (its
 operating point). The canary's drain sits at 1.46 VBG, so at ss_hot, with VBG at 0.631 V (the
 process spread, F8) and the slow PMOS, it has no headroom left at 1.08 V (doc/failures.md,
-F25). Listed on signoff/pending under crossings.
+F25). Listed on signoff/pending as ready_slow_1v08.
 
 Layout of dtm_core, err_ota and res_array
 -----------------------------------------

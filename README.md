@@ -51,9 +51,9 @@ table for a run is build/signoff/inigap/spec/table.md.
 | idd_active (tt, 1.2 V) | max 20 uA | | 13.80 uA | met |
 | idd_pd | max 100 nA | 9.58 nA (ff_hot) | 0.31 nA | met |
 | idd_pd_boot (project row) | max 100 nA | 9.58 nA (ff_hot) | 0.30 nA | met |
-| wake (t_settle) | max 10 us | 6.39 us (sf_hot) | 5.45 us | met |
-| ready_order | min 0 us | 1.96 us (sf_hot) | 2.16 us | met |
-| ready_time | max 10 us | 8.35 us (ss_cold) | 7.60 us | met |
+| wake (t_settle) | max 10 us | 6.39 us (sf_hot) | 5.45 us | met at the five corners (READY never rises at some supplies and temperatures between them: below) |
+| ready_order | min 0 us | 1.96 us (sf_hot) | 2.16 us | met at the five corners (as wake) |
+| ready_time | max 10 us | 8.35 us (ss_cold), for a wake that follows an earlier one; the first wake after power-up is later (Wake-up timing) | 7.60 us | met at the five corners (as wake) |
 | psrr (1 kHz) | min 40 dB | 35.8 dB (ff_hot) | 47.7 dB | missed at ff_hot (F12) |
 | pm_core (1 to 20 pF) | min 50 deg | 63.2 deg (fs_cold, 20 pF) | 74.1 deg | met |
 | pm_buf (1 to 20 pF) | min 50 deg | 57.5 deg (ff_hot, 20 pF) | 58.5 deg | met |
@@ -75,7 +75,14 @@ value, good again by 1.011 to 1.046 V going up, no false "good" below the let-go
 rows run at every corner: READY waits for the settled output after dips to 0.6 and 0.3 V at tt,
 ss_cold, ff_hot and sf_hot (at least 1.99 us), not at fs_cold (-5.61 us; F24, open); under
 mismatch (30 seeds at tt, ss_cold, fs_cold) every seed releases, with 12.2 to 17.3 mV to spare
-three sigma under the mean. The drawn blocks' own rows: ptat_ratio
+three sigma under the mean. READY never rises at the slow process at 1.08 V over the upper part
+of the temperature range, nor at the fs process at 1.08 V and 27 C: the canary has no headroom
+there, so supply-good says "not good" at 1.08 V and the macro stays in precharge with the boost
+on (doc/failures.md F25, open after three attempts; signoff/pending, ready_slow_1v08). At ss,
+1.08 V, 125 C (rppd and cap_cmim wcs) make crossings showed it; at 60 and 85 C, and at fs, 1.08
+V, 27 C (bcs), issue 19 reports it from its own runs, not repeated here. The wake, ready_order
+and ready_time rows are met at the five corners of the specification, which put a slow PMOS at
+1.08 V only at -40 C. The drawn blocks' own rows: ptat_ratio
 1.000 to 1.0016, ota_gain 43.3 to 46.5 dB, r2a_r1 within 5e-5%.
 
 Rows that miss, and everything not built yet, are in `signoff/pending` with their figures and
@@ -128,6 +135,15 @@ window may be counted from the next edge. At the 4 MHz clock and N_PRE = 4, N_RE
 PRE_DONE 1.25 to 1.5 us and READY_I 5.75 to 6.0 us after RST_N rises. RST_N rises only once the
 supply-good detector's canary says the core runs, so the count starts near the core's working
 point.
+
+The wake bench's figures are those of a wake that follows an earlier one, with the slope term's
+sense node sx still near its awake level: the bench's 1 TOhm floor from every node to ground
+holds sx there through the sleep (0.66 V at ss_cold). After a power-up with EN low, sx sits near VDD less a thick-oxide
+threshold (0.39 V at ss_cold); at the wake the slope term holds supply-good while sx recovers,
+so the first wake comes later. At ss_cold the wake deck without that floor gives RST_N 3.84 us
+and READY 9.60 us after EN, t_settle 6.67 us and VREF's peak 0.675 V, against 2.54, 8.35, 5.82
+us and 0.663 V with it (scratch: a copy of the wake deck with and without rshunt, on the drawn
+blocks' extraction, signoff sim at ss_cold, 2026-12-27); the other corners were not run so.
 
 N_READY was 36 until the wake bench at ss_cold gave READY 10.6 us after EN (doc/failures.md,
 F13), then 32 with N_PRE 16; once the parked output was held at VSS, VREF settled before the

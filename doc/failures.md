@@ -592,8 +592,11 @@ block named, run with the kit's models at tt).
   and at ss_hot (ss, 125 C, 1.08 V, wcs) supply-good is not good from 1.08 to 1.116 V, so READY
   never rose: the canary's drain sits at 1.46 VBG, and with VBG at 0.631 V there (the process
   spread, F8) and the slow PMOS the canary has no headroom at 1.08 V. A single tap cannot serve
-  both ends (ss_hot wants it lower, ff_hot_rcslow higher). Next: the canary's drain nearer VBG
-  (about 1.15 R3, as RV-17 proposed) with a comparator whose threshold does not grow with
+  both ends (ss_hot wants it lower, ff_hot_rcslow higher). Issue 19 reports, from its own runs
+  (not repeated here), that READY also never rises at ss, 1.08 V, 60 and 85 C, and at fs, 1.08 V,
+  27 C (rppd and cap_cmim bcs): supply-good says not good at 1.08 V there with the core working
+  (signoff/pending, ready_slow_1v08). Next: the canary's drain nearer VBG (about 1.15 R3, as
+  RV-17 proposed) with a comparator whose threshold does not grow with
   temperature, so that the canary loses headroom just before the VBG branch at every process;
   and VBG's trim (F8), which takes the process spread out of the canary's headroom.
 
@@ -611,3 +614,14 @@ block named, run with the kit's models at tt).
   net; the offset source sits in the benches' wrappers (benches/inigap_tb.inc, with the
   co-simulated sequencer) and the stepped source in sg_dc. The row top_ideal (bench top_view)
   fails on any ideal element in the file, and the planted fault is18_top_vos_source puts one back.
+
+## F27. The wake bench's node floor hid the first wake's later READY (issue 19)
+- Seen (issue 19; scratch copies of the wake deck with and without rshunt, signoff sim at
+  ss_cold, 2026-12-27): without the 1 TOhm floor RST_N rises 3.84 us and READY 9.60 us after EN
+  (t_settle 6.67 us, VREF's peak 0.675 V); with it 2.54 and 8.35 us (5.82 us, 0.663 V).
+- Cause: the floor holds the slope term's sense node sx near its awake level (0.66 V) in the
+  sleeping operating point, where it really sits near VDD less a thick-oxide threshold (0.39 V);
+  from there the slope term holds supply-good at the wake while sx recovers. The bench's figures
+  are those of a wake that follows an earlier one.
+- Fix: none to the design (ready_time holds); the README and the review table say which wake the
+  figure is, and give the first wake's figure at ss_cold. The other corners were not run so.
