@@ -1,12 +1,18 @@
 * inigap_tb.inc: the benches' wrappers of the macro. Never shipped: they put a bench's ideal
 * elements (an offset source, the co-simulation bridges) on the port pairs that spice/inigap.spice
 * leaves open in inigap_brk. A deck includes spice/inigap.spice, then this file.
+* Every bench on inigap_brk puts both hooks on its port pairs, VOS (VA to VAI) and VSGI (VBG to
+* VBGS), 0 V unless the bench moves them, in this order: the simulator's matrix is then the one
+* the benches had while the shipped top held both sources. With a plain net in place of either,
+* the 100 us ramp at fs_cold stopped on 'timestep too small' and one sg_dc seed at tt lost its
+* up sweep at the comparator's switch (doc/failures.md, F26).
 
 * inigap_vos: inigap with an input offset vos (V) on the error OTA (INP = VA + vos), for the
 * offset runs (second review case 2); with vos = 0 it is inigap
 .subckt inigap_vos VDD VSS EN CLK VREF READY vos=0
-X1 VDD VSS EN CLK VREF VREF VC VC READY CLKG RST_N PRE_DONE READY_I VDDD VA VAI VBG VBG inigap_brk
+X1 VDD VSS EN CLK VREF VREF VC VC READY CLKG RST_N PRE_DONE READY_I VDDD VA VAI VBG VBGS inigap_brk
 VOS VAI VA dc {vos}
+VSGI VBGS VBG dc 0
 XSEQ CLKG RST_N PRE_DONE READY_I VDDD VSS wake_seq
 .ends inigap_vos
 
@@ -17,8 +23,9 @@ XSEQ CLKG RST_N PRE_DONE READY_I VDDD VSS wake_seq
 * inigap with its sequencer's netlist replaced by the RTL; XBAD (a bench pin) is high once the
 * RTL's state is unknown after a reset.
 .subckt inigap_cs VDD VSS EN CLK VREF READY XBAD vos=0
-X1 VDD VSS EN CLK VREF VREF VC VC READY CLKG RST_N PRE_DONE READY_I VDDD VA VAI VBG VBG inigap_brk
+X1 VDD VSS EN CLK VREF VREF VC VC READY CLKG RST_N PRE_DONE READY_I VDDD VA VAI VBG VBGS inigap_brk
 VOS VAI VA dc {vos}
+VSGI VBGS VBG dc 0
 XSEQ CLKG RST_N PRE_DONE READY_I VDDD VSS XBAD wake_seq_cs
 .ends inigap_cs
 

@@ -11,7 +11,10 @@
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VCLK clk 0 0
-XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd va va vbg vbg inigap_brk
+XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd va vai vbg vbgs inigap_brk
+* the bench hooks on inigap_brk's port pairs, 0 V here (benches/inigap_tb.inc says why)
+VOS vai va dc 0
+VSGI vbgs vbg dc 0
 * next-stage load: 10 pF of cap_cmim, four plates (a plate is 7 to 75 um a side)
 XL1 vref 0 cap_cmim w={wcl} l={wcl}
 XL2 vref 0 cap_cmim w={wcl} l={wcl}

@@ -33,9 +33,11 @@
 .param sweepdown=1
 .csparam sweepdown={sweepdown}
 VDD vdd 0 {vdd}
-XDUT vdd 0 vdd 0 vref vref vc vc ready clkg rst_n vdd vdd vddd va va vbg vbgs inigap_brk
-* VSGI joins VBG to the supply-good comparator's reference input (inigap_brk's VBGS): 0 V but in
-* the release-margin sweep below, which steps it at 1.08 V
+XDUT vdd 0 vdd 0 vref vref vc vc ready clkg rst_n vdd vdd vddd va vai vbg vbgs inigap_brk
+* the bench hooks on inigap_brk's port pairs (benches/inigap_tb.inc says why both stand): VOS, 0 V;
+* VSGI joins VBG to the supply-good comparator's reference input, 0 V but in the release-margin
+* sweep below, which steps it at 1.08 V
+VOS vai va dc 0
 VSGI vbgs vbg dc 0
 * the first guess (as in the op bench), at 1.32 V
 .nodeset v(vbg)=0.6 v(va)=0.34 v(xdut.vb)=0.34

@@ -6,7 +6,10 @@
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VCLK clk 0 0
-XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd va va vbg vbg inigap_brk
+XDUT vdd 0 en clk vref vref vc vc ready clkg rst_n pre_done ready_i vddd va vai vbg vbgs inigap_brk
+* the bench hooks on inigap_brk's port pairs, 0 V here (benches/inigap_tb.inc says why)
+VOS vai va dc 0
+VSGI vbgs vbg dc 0
 * the next stage's load does not change a DC sweep
 * the settled sequencer's outputs (PRE_DONE and READY_I high), driven at VDD
 VPD pre_done 0 {vdd}

@@ -611,9 +611,21 @@ block named, run with the kit's models at tt).
   was put where it was easiest to reach. spice/inigap.spice is not a signoff cell, so no check
   looked at its elements.
 - Fix: inigap_brk brings VA/VAI and VBG/VBGS out as port pairs, which inigap joins with a plain
-  net; the offset source sits in the benches' wrappers (benches/inigap_tb.inc, with the
-  co-simulated sequencer) and the stepped source in sg_dc. The row top_ideal (bench top_view)
-  fails on any ideal element in the file, and the planted fault is18_top_vos_source puts one back.
+  net; the benches put both sources on those pairs (benches/inigap_tb.inc, with the co-simulated
+  sequencer, and each bench on inigap_brk). The row top_ideal (bench top_view) fails on any ideal
+  element in the file, and the planted fault is18_top_vos_source puts one back.
+- First attempt: the sources only where a bench moves them (the offset runs, sg_dc's VSGI). The
+  .op, .dc and .ac figures at tt were the same to five digits, the transients moved by up to
+  0.3 us (READY one clock period earlier after 1 and 10 us of sleep), and in CI-I two runs
+  stopped: the 100 us ramp at fs_cold on 'timestep too small' at 103.1 us (the co-simulated
+  sequencer's edges, F22's class) and one sg_dc seed of 30 at tt, whose up sweep lost its
+  point at the comparator's switch (1.019 V) and whose transient fallback failed. The shorted
+  0 V sources change the simulator's matrix, and these two runs sit on a numerical edge. With
+  both sources in every bench on inigap_brk, in the shipped order, the benches' matrix is again
+  the one of CI-G: wake, rewake and loop_buf at tt printed CI-G's figures to the last digit, the
+  ramp at fs_cold ran through and the 30 sg_dc seeds at tt released (signoff sim, 2026-12-27).
+  Still open: a simulation of the shipped top alone (as an integrator's) has the matrix of
+  CI-I, where those two runs stopped; the supply and sleep benches run it and passed.
 
 ## F27. The wake bench's node floor hid the first wake's later READY (issue 19)
 - Seen (issue 19; scratch copies of the wake deck with and without rshunt, signoff sim at
