@@ -7,6 +7,17 @@ planted fault that covers it, and its latest result with the run that made it.
 
 Runs named below:
 
+- **CI-J**: ``.ci/run`` on a clean clone of commit 01ab21d (issue 18: the shipped top without
+  ideal elements, the benches with both 0 V hooks on its port pairs; issue 19's documents),
+  2026-12-27, 8 cores, empty HOME: dtm_core, err_ota and res_array SIGNOFF PASS; the macro
+  SIGNOFF OPEN (36 of 50 spec items met, every miss on the pending list), its four planted
+  faults caught; exit 0; wall time 1436 s (23 min), CPU time of every process it ran 10439 s
+  (173 CPU-min). It printed CI-G's figures to three significant digits for every row quoted
+  from CI-G below, but for idd_pd (9.587 nA at ff_hot) and idd_pd_boot (9.572 nA), whose benches
+  run the shipped top, now without the sources.
+- **CI-I**: the same on commit 2ffed7c (the benches without the 0 V hooks): SIGNOFF FAIL, exit
+  2, 25 min, 191 CPU-min: the 100 us ramp at fs_cold stopped on 'timestep too small' and one
+  sg_dc seed at tt lost its up sweep (doc/failures.md, F26).
 - **CI-H**: ``.ci/run`` on a clean clone of commit d72e023 (CI-G's benches and netlists; only
   comments and documents changed), 2026-12-27, 8 cores, empty HOME: exit 0, SIGNOFF OPEN; wall
   time 1699 s (28 min), CPU time of every process it ran 12530 s (208 CPU-min), over the 200
@@ -394,7 +405,7 @@ stays open after a fourth attempt; the others were repaired in issue 12. Latest 
        re-wake at the cold corners now run in CI
      - .ci/run's time line (wall and CPU time); rows wake_twin, ready_time_twin (goals
        twin_settle_ns, twin_ready_ns: at most 50 ns between the twins)
-     - CI-F: 2267 s (37 min) and 247 CPU-min on 8 cores, exit 2 (three runs that stopped: F24, F25); CI-G: 1642 s (27 min) and 196 CPU-min, exit 0; CI-H, the same benches: 1699 s (28 min) and 208 CPU-min. Wall time within 30 minutes; CPU time at the 200 CPU-minutes, over it in CI-H: open (signoff/pending, ci_time). The twins: wake_twin 5.4806 us against the co-simulated 5.4478 us (32.8 ns), ready_time_twin 7.60323 against 7.60328 us (goals twin_settle_ns and twin_ready_ns met, CI-F)
+     - CI-F: 2267 s (37 min) and 247 CPU-min on 8 cores, exit 2 (three runs that stopped: F24, F25); CI-G: 1642 s (27 min) and 196 CPU-min, exit 0; CI-H, the same benches: 1699 s (28 min) and 208 CPU-min; CI-J: 1436 s (23 min) and 173 CPU-min. Wall time within 30 minutes; CPU time at the 200 CPU-minutes, over it in CI-H: open (signoff/pending, ci_time). The twins: wake_twin 5.4806 us against the co-simulated 5.4478 us (32.8 ns), ready_time_twin 7.60323 against 7.60328 us (goals twin_settle_ns and twin_ready_ns met, CI-F)
    * - RV-17
      - supply-good never releases in some dies
      - 8, 14 and 15 of 30 seeds at tt, ss_cold and fs_cold never released (old detector)
@@ -784,7 +795,7 @@ Findings filed as issues (IS rows)
      - note
      - port pairs VA/VAI, VBG/VBGS; sources in benches only (F26)
      - row top_ideal; fault is18_top_vos_source
-     - CI-I: PENDING
+     - CI-J: 0; the fault caught
    * - IS-19
      - READY never rises: ss, 1.08 V, 60 to 125 C; fs, 1.08 V, 27 C. First wake after power-up slower
      - make crossings (ss_hot)

@@ -33,11 +33,12 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 
 ## Results
 
-From the last signoff run: `.ci/run` (make check) on a clean clone of commit a0bd23c (CI-G),
+From the last signoff run: `.ci/run` (make check) on a clean clone of commit 01ab21d (CI-J),
 2026-12-27, at the five corners of the specification: each drawn block's configuration SIGNOFF
 PASS (drc, lvs, its row, its planted fault), the macro SIGNOFF OPEN (every miss on the pending
-list), the planted faults caught, 27 minutes and 196 CPU-minutes on 8 cores (CI-H on the same
-benches: 28 minutes, 208 CPU-minutes; doc/design_review.rst names the runs). Every figure of the macro's rows below is from the **extracted layout** of
+list), its four planted faults caught, 23 minutes and 173 CPU-minutes on 8 cores (CI-G and CI-H,
+whose benches had the same matrices: 27 and 28 minutes, 196 and 208 CPU-minutes;
+doc/design_review.rst names the runs). Every figure of the macro's rows below is from the **extracted layout** of
 dtm_core, err_ota and res_array with startup, vref_buf, pwr_hdr and wake_seq on their
 **schematics** (signoff prints "on the schematic" while any block is); the transients run the
 sequencer's RTL co-simulated. Worst figure over the corners, and the figure at tt; signoff's own
@@ -49,8 +50,8 @@ table for a run is build/signoff/inigap/spec/table.md.
 | tc | max 100 ppm/C | 126.7 (sf_hot, 1.08 V) | 87.0 to 87.4 | met at tt and ss_cold, missed at the other three (F7) |
 | mismatch (sigma/mean, 50 samples) | max 1.5% | 1.24% | 1.24% | met |
 | idd_active (tt, 1.2 V) | max 20 uA | | 13.80 uA | met |
-| idd_pd | max 100 nA | 9.58 nA (ff_hot) | 0.31 nA | met |
-| idd_pd_boot (project row) | max 100 nA | 9.58 nA (ff_hot) | 0.30 nA | met |
+| idd_pd | max 100 nA | 9.59 nA (ff_hot) | 0.29 nA | met |
+| idd_pd_boot (project row) | max 100 nA | 9.57 nA (ff_hot) | 0.30 nA | met |
 | wake (t_settle) | max 10 us | 6.39 us (sf_hot) | 5.45 us | met at the five corners (READY never rises at some supplies and temperatures between them: below) |
 | ready_order | min 0 us | 1.96 us (sf_hot) | 2.16 us | met at the five corners (as wake) |
 | ready_time | max 10 us | 8.35 us (ss_cold), for a wake that follows an earlier one; the first wake after power-up is later (Wake-up timing) | 7.60 us | met at the five corners (as wake) |
@@ -64,7 +65,8 @@ table for a run is build/signoff/inigap/spec/table.md.
 | tc_typ (stretch) | max 40 ppm/C | | 87.0 | missed |
 | wake_typ (stretch) | max 3 us | | 5.45 us | missed |
 
-The project's own rows in the same run: the wake-up's transistor twin at tt within 33 ns of the
+The project's own rows in the same run: the shipped top netlist (spice/inigap.spice) holds no
+ideal source, switch, delay or amplifier (top_ideal, 0); the wake-up's transistor twin at tt within 33 ns of the
 co-simulated wake-up (goals met); READY after sleeps of 100 ns to 10 us at least 2.46 us after
 the settled output, and after a 1 ms sleep with the clock stopped at least 2.80 us (fs_cold);
 headroom rows met at 27 C and at each corner's temperature but ota_out and ota_out_t at the hot
