@@ -6,9 +6,12 @@ analog blocks. The leaf blocks are signoff cells; the top that joins them (spice
 is not, so this bench reads it. Every subcircuit in the file is shipped (bench wrappers live
 under benches/), and the file must define each subcircuit named on the command line.
 
-An element of a shipped subcircuit passes when it is a subcircuit instance (X) or a kit device
-(M, D, Q, R, C); any other element (V, I, E, F, G, H, B, A, S, W, T, L, K and the rest) is
-counted and printed. Prints one line `ideal_elements = N`.
+An element of a shipped subcircuit passes only when it is a subcircuit instance (X): the
+blocks, and the kit's devices, which IHP SG13G2 gives as subcircuits. Any other element is
+counted and printed: V, I, E, F, G, H, B and A (ideal sources, controlled sources, behavioural
+and XSPICE models), S and W (switches), T, O and U (delays), and a bare R, C, L, K, M, D or Q,
+which would be an ideal part or a device outside the kit's wrappers. Prints one line
+`ideal_elements = N`.
 
 Exits non-zero, printing no figure, when the file or a named subcircuit is missing, when
 .subckt and .ends do not pair, or when a line is none of a comment, an element, .subckt, .ends,
@@ -18,7 +21,7 @@ Usage: python3 scripts/top_view.py spice/inigap.spice inigap inigap_brk
 """
 import sys
 
-ALLOWED = set("XMDQRC")
+ALLOWED = set("X")
 
 
 def main(argv):
@@ -89,7 +92,7 @@ def main(argv):
         return 1
     print(f"top_view: {path}: subcircuits {' '.join(found)}")
     for i in ideal:
-        print(f"top_view: not a kit device or instance: {i}")
+        print(f"top_view: not a subcircuit instance: {i}")
     print(f"ideal_elements = {len(ideal)}")
     return 0
 

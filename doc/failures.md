@@ -602,11 +602,12 @@ block named, run with the kit's models at tt).
 
 
 ## F26. Bench hooks shipped in the macro's top netlist (issue 18)
-- Seen (issue 18; bench top_view, which counted 6 elements that are neither kit devices nor
-  instances in spice/inigap.spice): the shipped inigap_brk held two 0 V sources, VOS between
-  the core's node A and the error OTA's input and VSGI between VBG and the supply-good
-  comparator's input, and the file also held the benches' wrappers with the co-simulation
-  bridges. With 0 V no figure moved; an integrator's simulation or LVS netlist would take them in.
+- Seen (issue 18; bench top_view, which counted 6 elements that are not subcircuit instances
+  in spice/inigap.spice): the shipped inigap_brk held two 0 V sources, VOS between the core's
+  node A and the error OTA's input and VSGI between VBG and the supply-good comparator's input,
+  and the file also held the benches' wrappers with the co-simulation bridges (8 elements by the
+  bench's present rule, which also counts the harness's two bare capacitors). At 0 V they set
+  no figure electrically; an integrator's simulation or LVS netlist would take them in.
 - Cause: the offset runs and sg_dc's release-margin sweep needed a source on those nets, and it
   was put where it was easiest to reach. spice/inigap.spice is not a signoff cell, so no check
   looked at its elements.
