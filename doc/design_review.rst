@@ -7,6 +7,12 @@ planted fault that covers it, and its latest result with the run that made it.
 
 Runs named below:
 
+- **CI-K**: ``.ci/run`` on a clean clone of commit 42652de (CI-J's benches; top_view passes
+  subcircuit instances only; documents and pending), 2026-12-27, 8 cores, empty HOME: the three
+  drawn blocks SIGNOFF PASS, the macro SIGNOFF OPEN (36 of 50), its four planted faults caught,
+  exit 0; wall time 1277 s (21 min), CPU time of every process it ran 9203 s (153 CPU-min); the
+  figures checked against CI-J (idd_pd, idd_pd_boot, wake, ready_time, vout_peak,
+  brownout_order, top_ideal) were the same to the last digit printed.
 - **CI-J**: ``.ci/run`` on a clean clone of commit 01ab21d (issue 18: the shipped top without
   ideal elements, the benches with both 0 V hooks on its port pairs; issue 19's documents),
   2026-12-27, 8 cores, empty HOME: dtm_core, err_ota and res_array SIGNOFF PASS; the macro
@@ -405,7 +411,7 @@ stays open after a fourth attempt; the others were repaired in issue 12. Latest 
        re-wake at the cold corners now run in CI
      - .ci/run's time line (wall and CPU time); rows wake_twin, ready_time_twin (goals
        twin_settle_ns, twin_ready_ns: at most 50 ns between the twins)
-     - CI-F: 2267 s (37 min) and 247 CPU-min on 8 cores, exit 2 (three runs that stopped: F24, F25); CI-G: 1642 s (27 min) and 196 CPU-min, exit 0; CI-H, the same benches: 1699 s (28 min) and 208 CPU-min; CI-J: 1436 s (23 min) and 173 CPU-min. Wall time within 30 minutes; CPU time at the 200 CPU-minutes, over it in CI-H: open (signoff/pending, ci_time). The twins: wake_twin 5.4806 us against the co-simulated 5.4478 us (32.8 ns), ready_time_twin 7.60323 against 7.60328 us (goals twin_settle_ns and twin_ready_ns met, CI-F)
+     - CI-F: 2267 s (37 min) and 247 CPU-min on 8 cores, exit 2 (three runs that stopped: F24, F25); CI-G: 1642 s (27 min) and 196 CPU-min, exit 0; CI-H, the same benches: 1699 s (28 min) and 208 CPU-min; CI-J: 1436 s (23 min) and 173 CPU-min; CI-K: 1277 s (21 min) and 153 CPU-min. Wall time within 30 minutes; CPU time at the 200 CPU-minutes, over it in CI-H: open (signoff/pending, ci_time). The twins: wake_twin 5.4806 us against the co-simulated 5.4478 us (32.8 ns), ready_time_twin 7.60323 against 7.60328 us (goals twin_settle_ns and twin_ready_ns met, CI-F)
    * - RV-17
      - supply-good never releases in some dies
      - 8, 14 and 15 of 30 seeds at tt, ss_cold and fs_cold never released (old detector)

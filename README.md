@@ -36,9 +36,10 @@ Macro pins: VDD, VSS, EN (high = awake), CLK (4 MHz), VREF, READY.
 From the last signoff run: `.ci/run` (make check) on a clean clone of commit 01ab21d (CI-J),
 2026-12-27, at the five corners of the specification: each drawn block's configuration SIGNOFF
 PASS (drc, lvs, its row, its planted fault), the macro SIGNOFF OPEN (every miss on the pending
-list), its four planted faults caught, 23 minutes and 173 CPU-minutes on 8 cores (CI-G and CI-H,
-whose benches had the same matrices: 27 and 28 minutes, 196 and 208 CPU-minutes;
-doc/design_review.rst names the runs). Every figure of the macro's rows below is from the **extracted layout** of
+list), its four planted faults caught, 23 minutes and 173 CPU-minutes on 8 cores (CI-K on
+42652de printed the same figures in 21 minutes and 153 CPU-minutes; CI-G and CI-H, whose benches
+had the same matrices: 27 and 28 minutes, 196 and 208 CPU-minutes; doc/design_review.rst names
+the runs). Every figure of the macro's rows below is from the **extracted layout** of
 dtm_core, err_ota and res_array with startup, vref_buf, pwr_hdr and wake_seq on their
 **schematics** (signoff prints "on the schematic" while any block is); the transients run the
 sequencer's RTL co-simulated. Worst figure over the corners, and the figure at tt; signoff's own
